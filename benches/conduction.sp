@@ -1,0 +1,17 @@
+* active diode in the D4N place of the ladder, steady state
+.include benches/ladder.inc
+.param settle=240 window=20
+vddc vddc 0 {vdd}
+.tran 100u {(settle+2*window)*period} uic
+.meas tran bench_period find par('period') at=1m
+.meas tran bench_settle find par('settle') at=1m
+.meas tran bench_window find par('window') at=1m
+.control
+run
+let i_d4n = i(vsense_d4n)
+let vf_d4n = v(a_d4n) - v(x2n)
+let istore = i(vstore)
+let phase = v(ph) / v(vddc)
+settype notype i_d4n vf_d4n istore phase
+write conduction.raw i_d4n vf_d4n istore phase
+.endc

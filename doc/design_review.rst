@@ -1,0 +1,140 @@
+Design review table
+===================
+
+Each finding of the plan's design review, with the case that fails, its severity, the fix that the
+plan took, and what covers it now. A test is named by its file and function. Where the part is not
+built yet, the row of ``signoff/pending`` that stands for it is named instead.
+
+Findings DR-1 to DR-11
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - A common pass-device width sized for D1N leaves D4N at about 13 ohm, so the comparators
+       sense under 1 mV and any offset turns into reverse charge or chatter.
+     - high
+     - Each pass device is sized for the same drop at its own gate drive, so D4N is about one
+       fifteenth of D1N and the comparators sense about 25 mV.
+     - ``active_diode:spec:forward_drop`` and ``active_diode:spec:reverse_charge`` on the cell
+       schematic in the D4N place; the pump rows and the sizer's sensing-margin test stand as
+       ``pump:spec:reverse_charge`` and ``rumpa:sizer``.
+   * - DR-2
+     - With an offset sigma of 13 mV, late turn-off gives reverse charge near the 5% limit and
+       early offsets were caught by no row.
+     - high
+     - Offset sigma near 3 mV by Pelgrom sizing of the input pair, and the locked mismatch rows
+       for drop and reverse charge.
+     - ``active_diode:spec:comparator_offset``, ``forward_drop_mismatch`` and
+       ``reverse_charge_mismatch`` (40 samples each, schematic); the sizer target stands as
+       ``rumpa:sizer``.
+   * - DR-3
+     - A rail-side pfet_01v8_lvt idling in reverse leaks 484 nA per 10 um at ff_hot, more than the
+       forward charge of D4P.
+     - high
+     - Per-position sizing, regular-Vt pfet_01v8 for D4P, and a sizer bound of 1% off-state charge
+       at ff_hot.
+     - ``switch_p`` is drawn with pfet_01v8; the bound and the pump row stand as
+       ``rumpa:sizer`` and ``pump:spec:reverse_charge``.
+   * - DR-4
+     - A PMOS switch's n-well and deep n-well are one net in SKY130, so a deep n-well ring tied to
+       VSTORE shorts the positive column to the storage.
+     - high
+     - A PMOS switch's deep n-well is its cathode.
+     - The ``switch_p`` schematic and layout (body and deep n-well on K) and ``active_diode:lvs``
+       on ``switch_p``; the layout rule script stands as ``rumpa:layout_rules``.
+   * - DR-5
+     - Deep n-wells tied to VSTORE forward-bias the NMOS p-wells at cold start, when the X nodes
+       swing by the input peak and the storage is near zero.
+     - high
+     - Each NMOS deep n-well follows the higher of anode and cathode through a two-PMOS max
+       selector, and the cold-start bench reports the largest well forward bias.
+     - The ``switch_n`` schematic and layout with its selector and ``active_diode:lvs`` on
+       ``switch_n``; the well-bias figure stands as ``pump:spec:cold_start``.
+   * - DR-6
+     - A diode-stack clamp cannot sink the pump's output at 400 mV yet draw its share at 1.5 V, and
+       a clamp current outside VDDC was seen by no row.
+     - high
+     - A referenced shunt clamp budgeted in power and area, with every load that is not pump charge
+       on VDDC.
+     - Not built: ``pump:spec:storage_clamp``, ``pump:spec:device_voltage``,
+       ``pump:spec:quiescent_power``.
+   * - DR-7
+     - D4P sees the storage voltage plus a drop, which reaches the device limit at 1.8 V storage.
+     - high
+     - The working range ends at 1.7 V and the clamp knee is set from a reference at ss_cold.
+     - Not built: ``pump:spec:device_voltage`` and ``rumpa:crossings``.
+   * - DR-8
+     - Pre-charge from the stage equation and a 20-cycle settle read efficiency 3.5 times high.
+     - high
+     - Pre-charge from the ideal-switch solve, a settle of at least six time constants, and two
+       windows that must agree within 1%.
+     - ``benches/ladder.inc`` pre-charges every capacitor to the ideal-switch levels; the benches
+       settle 240 cycles; ``tests/test_measure.py::test_storage_charge_agreement_limit`` (0.99%
+       passes, 1.01% fails). The solve in the stage module stands as ``rumpa:stage_equations``.
+   * - DR-9
+     - The passive pump reached 0.15 V after 2 s at ss_cold, and logic released at a fixed VDDC may
+       never switch there.
+     - high
+     - Pull devices released by phase activity, and the cold-start study first at ss_cold.
+     - Not built: ``pump:spec:cold_start`` and ``rumpa:cold_start_study``.
+   * - DR-10
+     - At 350 mV and 1.5 V the stage-sign fault moves the predicted current only 1.3 times, which a
+       factor-of-two check lets through.
+     - medium
+     - Compare at 220 mV and 1.2 V within a factor of 1.4, or at 220 mV and 1.5 V, with the power
+       prediction taken from the stage equation.
+     - Not built: ``rumpa:fault:stage_sign``.
+   * - DR-11
+     - The run count and run length of CI were not budgeted.
+     - medium
+     - Models load in 0.5 s with the sign-off header, and the first pump bench measures its run time.
+     - The cell benches' cycle counts and processor seconds are recorded in
+       ``doc/active_diode.rst``; the pump bench stands as ``pump:spec:efficiency``.
+
+Second review
+-------------
+
+Cases found by reading the plan after the first review, each run on the shortest bench that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - SR-1
+     - The active-diode port list carries no interlock, so the pump could not keep D3N and D4N from
+       conducting together, and no bias or well pin leaves the cell.
+     - The cell gained the input ``INH``, which holds its pass gate low while the other phase is
+       on. The bias is drawn inside the cell from VDDC, and the deep n-well selector sits inside
+       ``switch_n``, so neither needs a pin. The start-up pull device and its release input are
+       not built yet.
+     - The ``active_diode`` schematic and its benches (``INH`` held low);
+       ``rumpa:pull_device`` for the pull device.
+   * - SR-2
+     - The sensing margin asks for 3 sigma plus delay error under 2.5 mV, so an offset sigma near
+       3 mV breaks it, and at 1.5 V storage the smaller sensed drop could make a late or early
+       part chatter or stall.
+     - The sigma target is 0.8 mV or less with the delay share. The hand-sized input pair and loads
+       give 0.75 mV on the schematic. A project row runs 40 samples at 220 mV and 1.5 V storage and
+       requires one turn-on in every cycle and positive storage charge.
+     - ``active_diode:spec:clean_switching_1v5`` and ``active_diode:spec:storage_charge_1v5``;
+       the sizer target stands as ``rumpa:sizer``.
+   * - SR-3
+     - The pump's quiescent figure counted only VDDC, while the source holding VSTORE feeds the
+       leakage of D4P and the ladder uncounted.
+     - The pump's ``quiescent_uw`` adds the mean power that the storage source delivers, with the
+       ladder settled at zero input. ``rumpa.measure power`` adds the vector ``pstore`` when a
+       bench writes it.
+     - ``tests/test_measure.py::test_power_against_supplies_into_resistors``; the pump bench stands
+       as ``pump:spec:quiescent_power``.

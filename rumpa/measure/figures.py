@@ -1,0 +1,131 @@
+import numpy as np
+
+from rumpa.errors import RumpaError
+from rumpa.measure.bench import span
+from rumpa.measure.raw import read
+from rumpa.measure.waveform import cut, forward, integral, mean
+
+AGREEMENT_PCT = 1.0
+
+# a phase edge counts once it has crossed both levels, which keeps slow edges from counting twice
+LOW = 0.3
+HIGH = 0.7
+
+
+def conduction(directory, bench):
+    """Forward drop and reverse share of each pass device and the worst of them, over both windows."""
+    path = directory / "conduction.raw"
+    waves = read(path, ["istore"])
+    names = devices(path, waves)
+    storage, spread = storage_charge(path, waves, bench)
+    start, _, end = span(path, waves["time"], bench)
+
+    # each device
+    drops = {}
+    reverses = {}
+    for name in names:
+        time, (current, voltage) = cut(waves["time"], [waves[f"i_{name}"], waves[f"vf_{name}"]], start, end)
+        charge, energy = forward(time, current, voltage)
+        if charge <= 0:
+            raise RumpaError(f"{path}: device {name} carries no forward charge over the windows, so it has no drop")
+        reverse, _ = forward(time, -current, voltage)
+        drops[name] = 1000 * energy / charge
+        reverses[name] = 100 * reverse / charge
+
+    # each device, then the worst
+    figures = {}
+    for name in names:
+        figures[f"drop_mv_{name}"] = drops[name]
+        figures[f"reverse_pct_{name}"] = reverses[name]
+    figures["drop_mv"] = max(drops.values())
+    figures["reverse_pct"] = max(reverses.values())
+    figures["storage_nc_per_cycle"] = storage
+    figures["window_agreement_pct"] = spread
+    if "phase" in waves:
+        figures["irregular_cycles"] = irregular_cycles(waves["time"], waves["phase"], start, end, bench.period)
+    return figures
+
+
+def irregular_cycles(time, phase, start, end, period):
+    """Cycles in which the phase signal (a share of its supply) does not turn on exactly once."""
+    turn_ons = []
+    level = phase[0] > HIGH
+    for moment, value in zip(time, phase):
+        if level and value < LOW:
+            level = False
+        elif not level and value > HIGH:
+            level = True
+            turn_ons.append(moment)
+
+    cycles = int(round((end - start) / period))
+    counts = np.histogram(turn_ons, bins=cycles, range=(start, start + cycles * period))[0]
+    return int(np.count_nonzero(counts != 1))
+
+
+def power(directory, bench):
+    """Mean supply power with the input running and with it at zero."""
+    active_path = directory / "power_active.raw"
+    quiet_path = directory / "power_quiet.raw"
+    active = read(active_path, ["istore", "pvddc"])
+    quiet = read(quiet_path, ["istore", "pvddc"])
+
+    # active
+    storage, storage_spread = storage_charge(active_path, active, bench)
+    start, _, end = span(active_path, active["time"], bench)
+    active_power = mean(active["time"], active["pvddc"], start, end)
+
+    # quiescent
+    supplied = quiet["pvddc"] + quiet["pstore"] if "pstore" in quiet else quiet["pvddc"]
+    start, middle, end = span(quiet_path, quiet["time"], bench)
+    first = mean(quiet["time"], supplied, start, middle)
+    second = mean(quiet["time"], supplied, middle, end)
+    power_spread = agreement(quiet_path, "mean input power", "uW", 1e6 * first, 1e6 * second)
+    quiet_power = mean(quiet["time"], supplied, start, end)
+
+    return {
+        "active_uw": 1e6 * active_power,
+        "quiescent_uw": 1e6 * quiet_power,
+        "storage_nc_per_cycle": storage,
+        "window_agreement_pct": max(storage_spread, power_spread),
+    }
+
+
+def devices(path, waves):
+    """Pass device names, from the i_NAME and vf_NAME vector pairs."""
+    currents = [name.removeprefix("i_") for name in waves if name.startswith("i_")]
+    voltages = [name.removeprefix("vf_") for name in waves if name.startswith("vf_")]
+    for name in voltages:
+        if name not in currents:
+            raise RumpaError(f"{path}: vector vf_{name} has no i_{name}")
+    for name in currents:
+        if name not in voltages:
+            raise RumpaError(f"{path}: vector i_{name} has no vf_{name}")
+    if not currents or "" in currents:
+        raise RumpaError(f"{path}: no pass device; the bench writes i_NAME and vf_NAME for each")
+    return currents
+
+
+def storage_charge(path, waves, bench):
+    """Storage charge per cycle over both windows in nC, and the spread between the windows in %."""
+    start, middle, end = span(path, waves["time"], bench)
+    period = bench.period
+    charges = []
+    for low, high in ((start, middle), (middle, end)):
+        time, (current,) = cut(waves["time"], [waves["istore"]], low, high)
+        charges.append(1e9 * integral(time, current) * period / (high - low))
+    spread = agreement(path, "storage charge per cycle", "nC", *charges)
+    return sum(charges) / 2, spread
+
+
+def agreement(path, what, unit, first, second):
+    """The spread between two windows' values in % of the larger, which must stay within the limit."""
+    larger = max(abs(first), abs(second))
+    if larger == 0:
+        raise RumpaError(f"{path}: {what} is zero in both windows, so their agreement can't be judged")
+    spread = 100 * abs(first - second) / larger
+    if spread > AGREEMENT_PCT:
+        raise RumpaError(
+            f"{path}: {what} of window 1 ({first:.6g} {unit}) and window 2 ({second:.6g} {unit}) differ by "
+            f"{spread:.3g}%, over the {AGREEMENT_PCT:g}% limit; the bench has not settled"
+        )
+    return spread

@@ -1,0 +1,79 @@
+# Sizes for the netlist tests: a copy of the first hand estimate, kept fixed so that the tests do not
+# follow the design.
+
+[switch_n.pass]
+model = "nfet_01v8_lvt"
+w = 6.0
+l = 0.35
+fingers = 2
+
+[switch_n.selector]
+model = "pfet_01v8"
+w = 1.0
+l = 0.5
+
+[switch_p.pass]
+model = "pfet_01v8"
+w = 100.0
+l = 0.35
+fingers = 10
+
+[comparator.anode_input]
+model = "nfet_01v8"
+w = 22.0
+l = 4.0
+
+[comparator.cathode_input]
+model = "nfet_01v8"
+w = 20.0
+l = 4.0
+
+[comparator.load]
+model = "pfet_01v8_lvt"
+w = 4.0
+l = 20.0
+
+[comparator.hysteresis_load]
+model = "pfet_01v8_lvt"
+w = 1.0
+l = 20.0
+
+[comparator.hysteresis_switch]
+model = "pfet_01v8"
+w = 1.0
+l = 0.5
+
+[comparator.bias]
+model = "res_xhigh_po"
+w = 0.35
+l = 3000.0
+
+[driver.sense_n]
+model = "nfet_01v8"
+w = 0.42
+l = 4.0
+
+[driver.sense_p]
+model = "pfet_01v8"
+w = 0.42
+l = 4.0
+
+[driver.logic_n]
+model = "nfet_01v8"
+w = 0.42
+l = 0.35
+
+[driver.logic_p]
+model = "pfet_01v8"
+w = 0.84
+l = 0.35
+
+[driver.gate_n]
+model = "nfet_01v8"
+w = 1.0
+l = 0.35
+
+[driver.gate_p]
+model = "pfet_01v8"
+w = 2.0
+l = 0.35

@@ -1,0 +1,3 @@
+[switch_n.pass]
+model = "nfet_01v8_lvt"
+w = 6.0 um

@@ -1,0 +1,238 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+import klayout.db as kdb
+import pytest
+
+from rumpa.errors import RumpaError
+from rumpa.layout import cells, rules
+from rumpa.layout.__main__ import main
+from rumpa.layout.primitives import Box, Figure, dnw_switch, mos, nm, pin, ring, tap, via_stack, wire
+
+CASES = Path(__file__).parent / "cases"
+SMALL = CASES / "sizes_small.toml"
+
+
+def region(figure, *layers):
+    result = kdb.Region()
+    for box in figure.boxes(*layers):
+        result.insert(kdb.Box(box.x0, box.y0, box.x1, box.y1))
+    return result.merged()
+
+
+def as_box(box):
+    return Box(box.left, box.bottom, box.right, box.top)
+
+
+def one_ring(figure, layer):
+    """The single polygon of a layer that must form a closed ring, and the box of its hole."""
+    merged = region(figure, layer)
+    assert merged.count() == 1
+    polygon = next(iter(merged.each()))
+    assert polygon.holes() == 1
+    hole = kdb.Polygon(list(polygon.each_point_hole(0)))
+    return as_box(polygon.bbox()), as_box(hole.bbox())
+
+
+def small_table():
+    return {
+        "switch_n": {"pass": {"model": "nfet_01v8_lvt", "w": 1.0, "l": 0.35, "fingers": 1},
+                     "selector": {"model": "pfet_01v8", "w": 0.42, "l": 0.35}},
+        "switch_p": {"pass": {"model": "pfet_01v8", "w": 4.0, "l": 0.35, "fingers": 2}},
+    }
+
+
+# primitives
+
+@pytest.mark.parametrize("kind", ["n", "p"])
+def test_ring_is_closed_around_its_box(kind):
+    inner = Box(0, 0, 3000, 2000)
+    figure = ring(kind, inner)
+    outer, hole = one_ring(figure, "tap")
+    assert hole == inner
+    assert outer == inner.grown(nm(rules.LICON + 2 * rules.TAP_ENCL_LICON_ONE))
+    li_outer, li_hole = one_ring(figure, "li1")
+    assert li_hole.contains(inner) and outer.contains(li_outer)
+    implant_outer, _ = one_ring(figure, "nsdm" if kind == "n" else "psdm")
+    assert implant_outer == outer.grown(nm(rules.IMPLANT_ENCL_DIFF))
+    assert (region(figure, "licon1") - region(figure, "tap")).is_empty()
+    assert (region(figure, "licon1") - region(figure, "li1")).is_empty()
+    assert region(figure, "licon1").count() >= 4
+
+
+@pytest.mark.parametrize("kind, flavour, w, l, fingers", [
+    ("n", "lvt", 6.0, 0.35, 2),
+    ("p", "01v8", 100.0, 0.35, 10),
+    ("p", "lvt", 0.42, 0.5, 1),
+    ("n", "01v8", 4.5, 1.0, 3),
+])
+def test_mos_has_the_width_and_length_asked_per_finger(kind, flavour, w, l, fingers):
+    figure = mos(kind, flavour, w, l, fingers)
+    gates = region(figure, "poly") & region(figure, "diff")
+    assert gates.count() == fingers
+    for gate in gates.each():
+        assert (gate.bbox().width(), gate.bbox().height()) == (nm(l), nm(w / fingers))
+    if flavour == "lvt":
+        assert (gates - region(figure, "lvtn")).is_empty()
+    else:
+        assert region(figure, "lvtn").is_empty()
+    implant = region(figure, "nsdm" if kind == "n" else "psdm")
+    assert (region(figure, "diff").sized(nm(rules.IMPLANT_ENCL_DIFF)) - implant).is_empty()
+
+
+@pytest.mark.parametrize("gate_contacts, rows", [("top", 1), ("bottom", 1), ("both", 2)])
+def test_mos_gate_contacts_sit_where_asked(gate_contacts, rows):
+    figure = mos("n", "01v8", 2.0, 0.35, 2, gate_contacts)
+    diff = figure.terminal("diffusion")
+    contacts = [box for box in figure.boxes("licon1") if not box.overlaps(diff)]
+    assert len(contacts) == 2 * rows
+    above = [box for box in contacts if box.y0 >= diff.y1]
+    if gate_contacts == "top":
+        assert len(above) == 2
+    if gate_contacts == "bottom":
+        assert not above
+    assert len(figure.terminals("gate")) == rows
+
+
+def test_mos_dummies_are_poly_beside_the_diffusion():
+    figure = mos("p", "01v8", 2.0, 0.5, 2, dummies=1)
+    assert region(figure, "poly").count() == 4
+    assert (region(figure, "poly") & region(figure, "diff")).count() == 2
+
+
+@pytest.mark.parametrize("w, l, fingers", [(6.0, 0.3, 2), (0.4, 0.35, 1), (1.001, 0.35, 1), (6.0, 0.35, 0)])
+def test_mos_refuses_bad_sizes(w, l, fingers):
+    with pytest.raises(RumpaError):
+        mos("n", "lvt", w, l, fingers)
+
+
+def test_via_stack_encloses_its_cuts():
+    figure = via_stack(Box(0, 0, 600, 400), "li1", "met3")
+    for lower, cut, upper in (("li1", "mcon", "met1"), ("met1", "via", "met2"), ("met2", "via2", "met3")):
+        size, _, (below, below_one), (above, above_one) = rules.CUT_RULES[cut]
+        cuts = figure.boxes(cut)
+        assert cuts
+        for box in cuts:
+            assert box.width == box.height == nm(size)
+            for metal, (side, end) in ((lower, (below, below_one)), (upper, (above, above_one))):
+                assert figure.terminal(metal).contains(box.grown(nm(end), nm(side)))
+    for layer in ("li1", "met1", "met2", "met3"):
+        shape = figure.terminal(layer)
+        width, _, area = rules.METAL_RULES[layer]
+        assert min(shape.width, shape.height) >= nm(width)
+        assert shape.width * shape.height >= area * 1e6 - 1e-6
+
+
+def test_via_stack_refuses_a_downward_stack():
+    with pytest.raises(RumpaError):
+        via_stack(Box(0, 0, 500, 500), "met2", "li1")
+
+
+def test_tap_and_wire():
+    figure = tap("p", Box(0, 0, 2000, 410))
+    assert region(figure, "licon1").count() >= 3
+    assert (region(figure, "licon1") - region(figure, "tap")).is_empty()
+    path = wire("met1", [(0, 0), (1000, 0), (1000, 800)], 200)
+    assert region(path, "met1").count() == 1
+    with pytest.raises(RumpaError):
+        wire("met1", [(0, 0), (500, 500)])
+
+
+def test_pin_labels_its_metal():
+    cell = pin("met2", Box(0, 0, 500, 300), "K").cell("top")
+    texts = {(label.text, label.layer, label.texttype) for label in cell.labels}
+    assert ("K", 69, rules.PIN_PURPOSE) in texts and ("K", 69, rules.LABEL_PURPOSE) in texts
+    assert {(polygon.layer, polygon.datatype) for polygon in cell.polygons} == {(69, 20), (69, rules.PIN_PURPOSE)}
+
+
+def test_dnw_switch_n_nests_its_wells_and_rings():
+    device = mos("n", "lvt", 6.0, 0.35, 2)
+    band = Figure()
+    band.place(mos("p", "01v8", 1.0, 0.5, 1), name="sel")
+    figure = dnw_switch(device, "n", band)
+    dnwell = figure.terminal("dnwell")
+    nwell_outer, hole = one_ring(figure, "nwell")
+    assert nwell_outer == dnwell.grown(nm(rules.NWELL_OVER_DNWELL_OUT))
+    assert dnwell.grown(-nm(rules.NWELL_OVER_DNWELL_IN)).contains(hole)
+    assert hole.contains(figure.terminal("pass.diffusion"))
+    assert not hole.overlaps(figure.terminal("sel.diffusion"))
+    assert nwell_outer.contains(figure.terminal("sel.diffusion").grown(nm(rules.NWELL_ENCL_PDIFF)))
+    guard = figure.terminal("outline")
+    assert guard.contains(nwell_outer.grown(nm(rules.PTAP_TO_NWELL)))
+    assert region(figure, "tap").count() == 3
+
+
+def test_dnw_switch_p_is_one_well():
+    figure = dnw_switch(mos("p", "01v8", 4.0, 0.35, 2), "p")
+    nwell = region(figure, "nwell")
+    assert nwell.count() == 1 and next(iter(nwell.each())).holes() == 0
+    dnwell = figure.terminal("dnwell")
+    assert min(dnwell.width, dnwell.height) >= nm(rules.DNWELL_WIDTH)
+    assert as_box(nwell.bbox()) == dnwell.grown(nm(rules.NWELL_OVER_DNWELL_OUT))
+    assert dnwell.contains(figure.terminal("pass.diffusion"))
+
+
+# cells
+
+def test_cells_build_from_a_sizes_file(tmp_path):
+    paths = cells.build(SMALL, tmp_path)
+    assert [path.name for path in paths] == ["switch_n.gds", "switch_p.gds"]
+    for path in paths:
+        library = gdstk.read_gds(path)
+        (top,) = library.top_level()
+        assert top.name == path.stem
+        labels = {label.text for label in top.labels}
+        assert labels == {"A", "K", "G", "VSS"}
+        for polygon in top.polygons:
+            assert all(abs(value * 1000 / 5 - round(value * 1000 / 5)) < 1e-6 for value in polygon.points.flat)
+        assert sum(1 for polygon in top.polygons if (polygon.layer, polygon.datatype) == rules.LAYERS["dnwell"]) == 1
+
+
+def test_cells_are_on_the_grid():
+    for draw in cells.CELLS.values():
+        figure = draw(small_table())
+        assert all(value % 5 == 0 for _, box in figure.shapes for value in (box.x0, box.y0, box.x1, box.y1))
+
+
+def test_switch_n_gates_follow_the_sizes():
+    figure = cells.switch_n(small_table())
+    gates = region(figure, "poly") & region(figure, "diff")
+    lengths = sorted((gate.bbox().width(), gate.bbox().height()) for gate in gates.each())
+    assert lengths == [(350, 420), (350, 420), (350, 1000)]
+
+
+def test_a_device_that_is_not_a_mos_is_refused():
+    table = small_table()
+    table["switch_p"]["pass"]["model"] = "res_xhigh_po"
+    with pytest.raises(RumpaError):
+        cells.switch_p(table)
+
+
+# command
+
+@pytest.mark.parametrize("case, says", [
+    ("no_such_sizes.toml", "no such sizes file"),
+    ("sizes_garbled.toml", "not valid TOML"),
+    ("sizes_short.toml", "0.35"),
+    ("sizes_no_switch_p.toml", "switch_p.pass"),
+])
+def test_command_refuses_bad_sizes(case, says, tmp_path, capsys):
+    with pytest.raises(SystemExit) as stop:
+        main(["--sizes", str(CASES / case), "--out", str(tmp_path)])
+    assert stop.value.code != 0
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and says in error
+
+
+def test_command_writes_the_cells(tmp_path, capsys):
+    main(["--sizes", str(SMALL), "--out", str(tmp_path)])
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["switch_n.gds", "switch_p.gds"]
+
+
+def test_module_runs_as_a_command(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "rumpa.layout", "--sizes", str(tmp_path / "missing.toml")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert result.stderr.startswith("rumpa: error:") and result.stderr.count("\n") == 1

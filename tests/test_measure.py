@@ -1,0 +1,406 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from rumpa.measure.__main__ import main
+from rumpa.measure.waveform import forward
+
+CASES = Path(__file__).parent / "cases"
+REPOSITORY = Path(__file__).parent.parent
+
+PERIOD = 1e-3
+SETTLE = 2
+WINDOW = 2
+AMPLITUDE = 1e-3
+
+
+def simulate(deck, folder, log):
+    result = subprocess.run(
+        ["ngspice", "-b", str(CASES / deck)],
+        cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=60,
+    )
+    assert result.returncode == 0, result.stdout
+    (folder / log).write_text(result.stdout)
+
+
+@pytest.fixture(scope="module")
+def conduction_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("conduction")
+    simulate("measure_conduction.sp", folder, "run.log")
+    return folder
+
+
+@pytest.fixture(scope="module")
+def power_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("power")
+    simulate("measure_power_active.sp", folder, "run.log")
+    simulate("measure_power_quiet.sp", folder, "quiet.log")
+    return folder
+
+
+def measure(capsys, bench, folder):
+    try:
+        main([bench, "--dir", str(folder)])
+        code = 0
+    except SystemExit as stop:
+        code = stop.code
+    out, err = capsys.readouterr()
+    return code, out, err
+
+
+def figures(out):
+    values = {}
+    for line in out.splitlines():
+        name, value = re.fullmatch(r"(\w+) = (\S+)", line).groups()
+        values[name] = float(value)
+    return values
+
+
+def write_log(folder, period=PERIOD, settle=SETTLE, window=WINDOW):
+    (folder / "run.log").write_text(
+        f"bench_period        =  {period:.5e}\n"
+        f"bench_settle        =  {settle:.5e}\n"
+        f"bench_window        =  {window:.5e}\n"
+    )
+
+
+def write_raw(path, columns, plotname="Transient Analysis"):
+    """A binary raw file laid out as ngspice writes it."""
+    names = list(columns)
+    header = [
+        "Title: * synthetic bench",
+        "Date: Thu Jan  1 00:00:00  1970",
+        "Command: ngspice-45",
+        f"Plotname: {plotname}",
+        "Flags: real",
+        f"No. Variables: {len(names)}",
+        f"No. Points: {len(columns[names[0]])}",
+        "Variables:",
+        *(f"\t{index}\t{name}\t{'time' if index == 0 else 'notype'}" for index, name in enumerate(names)),
+        "Binary:",
+    ]
+    data = np.column_stack([columns[name] for name in names]).astype("<f8")
+    path.write_bytes(("\n".join(header) + "\n").encode() + data.tobytes())
+
+
+def grid(cycles=SETTLE + 2 * WINDOW):
+    """Time points of a run, none of them on a window boundary."""
+    return np.linspace(0, cycles * PERIOD, 12345 * cycles // 6)
+
+
+def half_wave(time, reverse=0.0):
+    wave = np.sin(2 * np.pi * time / PERIOD)
+    return AMPLITUDE * (np.maximum(wave, 0) + reverse * np.minimum(wave, 0))
+
+
+def ramp(time, spread):
+    """A current whose charge per cycle in window 2 exceeds that in window 1 by the spread, in % of window 2."""
+    share = spread / 100
+    slope = share / (WINDOW - share * (SETTLE + 1.5 * WINDOW))
+    return AMPLITUDE * (1 + slope * time / PERIOD)
+
+
+def write_conduction(folder, devices, istore=None, time=None):
+    """A synthetic conduction run; devices maps each name to its resistance and reverse share."""
+    time = grid() if time is None else time
+    columns = {"time": time, "i(istore)": half_wave(time) if istore is None else istore}
+    for name, (resistance, reverse) in devices.items():
+        current = half_wave(time, reverse)
+        columns[f"i(i_{name})"] = current
+        columns[f"v(vf_{name})"] = resistance * current
+    write_raw(folder / "conduction.raw", columns)
+    write_log(folder)
+
+
+def drop_by_hand(resistance):
+    """R times the integral of i squared over the integral of i, for a half-sine current, in mV."""
+    squared = AMPLITUDE**2 * PERIOD / 4
+    charge = AMPLITUDE * PERIOD / math.pi
+    return 1000 * resistance * squared / charge
+
+
+def test_drop_and_reverse_share_against_hand_calculation(capsys, conduction_run):
+    code, out, err = measure(capsys, "conduction", conduction_run)
+    assert code == 0, err
+    values = figures(out)
+
+    assert values["drop_mv_half"] == pytest.approx(drop_by_hand(40), rel=1e-3)
+    assert values["drop_mv_leaky"] == pytest.approx(drop_by_hand(20), rel=1e-3)
+    assert values["reverse_pct_half"] == pytest.approx(0, abs=1e-6)
+    assert values["reverse_pct_leaky"] == pytest.approx(3, rel=1e-3)
+    assert values["drop_mv"] == values["drop_mv_half"]
+    assert values["reverse_pct"] == values["reverse_pct_leaky"]
+    assert values["storage_nc_per_cycle"] == pytest.approx(1e9 * AMPLITUDE * PERIOD / math.pi, rel=1e-3)
+    assert values["window_agreement_pct"] < 0.01
+
+
+def test_power_against_supplies_into_resistors(capsys, power_run):
+    code, out, err = measure(capsys, "power", power_run)
+    assert code == 0, err
+    values = figures(out)
+
+    assert values["active_uw"] == pytest.approx(1e6 * 1.5**2 / 10e3, rel=1e-5)
+    assert values["quiescent_uw"] == pytest.approx(1e6 * (1.5**2 / 10e3 + 1.2**2 / 40e3), rel=1e-5)
+    assert values["storage_nc_per_cycle"] == pytest.approx(1e9 * AMPLITUDE * PERIOD / math.pi, rel=1e-3)
+
+
+def test_segment_crossing_zero_splits_at_the_crossing():
+    time = np.array([0.0, 1.0])
+    current = np.array([2.0, -2.0])
+    voltage = np.array([0.0, 2.0])
+
+    # forward from 0 to 0.5 s: i = 2 - 4t, v = 2t
+    assert forward(time, current, voltage) == pytest.approx((0.5, 1 / 6))
+    assert forward(time, -current, voltage)[0] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("spread, passes", [(0.99, True), (1.01, False)])
+def test_storage_charge_agreement_limit(capsys, tmp_path, spread, passes):
+    write_conduction(tmp_path, {"d1": (40, 0)}, istore=ramp(grid(), spread))
+
+    code, out, err = measure(capsys, "conduction", tmp_path)
+
+    if passes:
+        assert code == 0, err
+        assert figures(out)["window_agreement_pct"] == pytest.approx(spread, rel=1e-6)
+    else:
+        assert code == 2
+        assert out == ""
+        assert "storage charge per cycle" in err
+
+
+@pytest.mark.parametrize("spread, passes", [(0.99, True), (1.01, False)])
+def test_quiescent_power_agreement_limit(capsys, tmp_path, spread, passes):
+    time = grid()
+    write_log(tmp_path)
+    write_raw(tmp_path / "power_active.raw", {"time": time, "istore": half_wave(time), "pvddc": 1e-6 + 0 * time})
+    write_raw(tmp_path / "power_quiet.raw", {"time": time, "istore": 0 * time, "pvddc": ramp(time, spread)})
+
+    code, out, err = measure(capsys, "power", tmp_path)
+
+    if passes:
+        assert code == 0, err
+        assert figures(out)["window_agreement_pct"] == pytest.approx(spread, rel=1e-6)
+    else:
+        assert code == 2
+        assert out == ""
+        assert "mean input power" in err
+
+
+@pytest.mark.parametrize("names", [("a", "b"), ("b", "a")])
+def test_worst_device_is_the_greater(capsys, tmp_path, names):
+    steep, leaky = names
+    write_conduction(tmp_path, {steep: (50, 0.01), leaky: (30, 0.04)})
+
+    code, out, err = measure(capsys, "conduction", tmp_path)
+
+    assert code == 0, err
+    values = figures(out)
+    assert values["drop_mv"] == pytest.approx(drop_by_hand(50), rel=1e-3)
+    assert values["reverse_pct"] == pytest.approx(4, rel=1e-3)
+    assert values["drop_mv"] == values[f"drop_mv_{steep}"]
+    assert values["reverse_pct"] == values[f"reverse_pct_{leaky}"]
+
+
+def write_phase(folder, pulses):
+    """A conduction run whose phase signal turns on at the given places of each cycle (shares of a period)."""
+    time = grid()
+    cycle, place = np.divmod(time / PERIOD, 1)
+    phase = np.zeros_like(time)
+    for number, starts in pulses.items():
+        for begin in starts:
+            phase[(cycle == number) & (place >= begin) & (place < begin + 0.1)] = 1.0
+    for number in range(SETTLE + 2 * WINDOW):
+        if number not in pulses:
+            phase[(cycle == number) & (place >= 0.2) & (place < 0.3)] = 1.0
+    columns = {"time": time, "i(istore)": half_wave(time), "i(i_d1)": half_wave(time), "v(vf_d1)": 20 * half_wave(time)}
+    write_raw(folder / "conduction.raw", {**columns, "phase": phase})
+    write_log(folder)
+
+
+@pytest.mark.parametrize("pulses, irregular", [
+    ({}, 0),
+    ({SETTLE: [0.2, 0.6]}, 1),
+    ({SETTLE + 1: []}, 1),
+    ({SETTLE + 1: [], SETTLE + 2 * WINDOW - 1: [0.1, 0.4, 0.7]}, 2),
+    ({0: [0.1, 0.5]}, 0),
+])
+def test_irregular_cycles_count_missed_and_repeated_turn_ons(capsys, tmp_path, pulses, irregular):
+    write_phase(tmp_path, pulses)
+
+    code, out, err = measure(capsys, "conduction", tmp_path)
+
+    assert code == 0, err
+    assert figures(out)["irregular_cycles"] == irregular
+
+
+def remove_raw(folder):
+    (folder / "conduction.raw").unlink()
+
+
+def truncate_raw(folder):
+    raw = folder / "conduction.raw"
+    raw.write_bytes(raw.read_bytes()[: raw.stat().st_size * 2 // 3])
+
+
+def garble_raw(folder):
+    (folder / "conduction.raw").write_text("this is the deck's listing, not a raw file\n" * 20)
+
+
+def garble_values(folder):
+    raw = folder / "conduction.raw"
+    header = raw.read_bytes().split(b"Binary:\n")[0]
+    raw.write_bytes(header + b"Values:\n 0\tzero\n\tone\n" * 50)
+
+
+def drop_vf(folder):
+    time = grid()
+    write_raw(folder / "conduction.raw", {"time": time, "istore": half_wave(time), "i_d1": half_wave(time)})
+
+
+def drop_istore(folder):
+    time = grid()
+    write_raw(folder / "conduction.raw", {"time": time, "i_d1": half_wave(time), "vf_d1": half_wave(time)})
+
+
+def drop_period(folder):
+    log = folder / "run.log"
+    log.write_text("".join(line for line in log.read_text().splitlines(True) if "bench_period" not in line))
+
+
+def garble_period(folder):
+    log = folder / "run.log"
+    log.write_text(re.sub(r"bench_period\s*=.*", "bench_period        =  failed", log.read_text()))
+
+
+def repeat_period(folder):
+    log = folder / "run.log"
+    log.write_text(log.read_text() + f"bench_period        =  {2 * PERIOD:.5e}\n")
+
+
+def fractional_window(folder):
+    write_log(folder, window=1.5)
+
+
+def shorten_run(folder):
+    write_log(folder, settle=SETTLE + 1)
+
+
+def reverse_device(folder):
+    time = grid()
+    write_raw(folder / "conduction.raw", {
+        "time": time, "istore": half_wave(time),
+        "i_d1": half_wave(time), "vf_d1": 40 * half_wave(time),
+        "i_d2": -half_wave(time), "vf_d2": -40 * half_wave(time),
+    })
+
+
+def poison_istore(folder):
+    time = grid()
+    istore = half_wave(time)
+    istore[100] = np.nan
+    write_raw(folder / "conduction.raw", {"time": time, "istore": istore, "i_d1": half_wave(time), "vf_d1": half_wave(time)})
+
+
+def reverse_time(folder):
+    time = grid()
+    time[[200, 201]] = time[[201, 200]]
+    write_raw(folder / "conduction.raw", {"time": time, "istore": half_wave(time), "i_d1": half_wave(time), "vf_d1": half_wave(time)})
+
+
+def sweep_instead(folder):
+    sweep = grid()
+    write_raw(
+        folder / "conduction.raw",
+        {"v-sweep": sweep, "istore": half_wave(sweep), "i_d1": half_wave(sweep), "vf_d1": half_wave(sweep)},
+        plotname="DC transfer characteristic",
+    )
+
+
+@pytest.mark.parametrize("spoil, message", [
+    (remove_raw, "no such raw file"),
+    (truncate_raw, "not a readable ngspice raw file"),
+    (garble_raw, "not a readable ngspice raw file"),
+    (garble_values, "not a readable ngspice raw file"),
+    (drop_vf, "i_d1 has no vf_d1"),
+    (drop_istore, "no vector istore"),
+    (drop_period, "0 bench_period lines"),
+    (garble_period, "bench_period = 'failed' is not a number"),
+    (repeat_period, "2 bench_period lines disagree"),
+    (fractional_window, "bench_window = 1.5 must be a whole number"),
+    (shorten_run, "before window 2 ends"),
+    (reverse_device, "device d2 carries no forward charge"),
+    (poison_istore, "istore holds NaN"),
+    (reverse_time, "time runs backwards"),
+    (sweep_instead, "not a transient run"),
+])
+def test_conduction_failures(capsys, tmp_path, conduction_run, spoil, message):
+    shutil.copytree(conduction_run, tmp_path, dirs_exist_ok=True)
+    spoil(tmp_path)
+
+    code, out, err = measure(capsys, "conduction", tmp_path)
+
+    assert code == 2
+    assert out == ""
+    assert err.startswith("rumpa: error:") and err.count("\n") == 1
+    assert message in err
+
+
+@pytest.mark.parametrize("raw, columns, message", [
+    ("power_quiet.raw", None, "power_quiet.raw: no such raw file"),
+    ("power_active.raw", {"istore": 1e-6}, "no vector pvddc"),
+    ("power_quiet.raw", {"istore": 0.0, "pvddc": 0.0}, "zero in both windows"),
+])
+def test_power_failures(capsys, tmp_path, power_run, raw, columns, message):
+    shutil.copytree(power_run, tmp_path, dirs_exist_ok=True)
+    (tmp_path / raw).unlink()
+    if columns is not None:
+        time = grid()
+        write_raw(tmp_path / raw, {"time": time, **{name: value + 0 * time for name, value in columns.items()}})
+
+    code, out, err = measure(capsys, "power", tmp_path)
+
+    assert code == 2
+    assert out == ""
+    assert message in err
+
+
+def test_repeated_bench_lines_that_agree_pass(capsys, tmp_path, conduction_run):
+    shutil.copytree(conduction_run, tmp_path, dirs_exist_ok=True)
+    log = tmp_path / "run.log"
+    log.write_text(log.read_text() * 2)
+
+    code, out, err = measure(capsys, "conduction", tmp_path)
+
+    assert code == 0, err
+    assert "drop_mv" in figures(out)
+
+
+def test_command_reads_the_run_folder_from_signoff_dir(conduction_run):
+    environment = {**os.environ, "SIGNOFF_DIR": str(conduction_run)}
+    result = subprocess.run(
+        [sys.executable, "-m", "rumpa.measure", "conduction"],
+        cwd=REPOSITORY, env=environment, capture_output=True, text=True, timeout=60,
+    )
+
+    assert result.returncode == 0, result.stderr
+    assert "drop_mv_half" in figures(result.stdout)
+
+
+def test_command_without_a_run_folder_fails(capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+
+    with pytest.raises(SystemExit) as stop:
+        main(["conduction"])
+
+    assert stop.value.code == 2
+    out, err = capsys.readouterr()
+    assert out == ""
+    assert "SIGNOFF_DIR" in err

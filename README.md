@@ -1,0 +1,47 @@
+# Rumpa
+
+Rumpa designs an active-diode full-wave Cockcroft-Walton charge pump on the SKY130 1.8 V devices. The
+pump takes the decaying 100 Hz sine of an electromagnetic harvester on a bridge, 220 mV peak typical
+and 400 mV at most from a 250 ohm source, and charges an external storage capacitor to 1.5 V through
+four stages, two on each side of the AC reference. Its switches are active diodes. Two comparators on
+the lowest stage decide when every switch conducts, and drivers carry the decision to the other
+stages. The repository holds the Python sizing engine `rumpa`, the cells that it netlists and draws,
+their testbenches and the sign-off configurations. The plan is the project's architecture document,
+and doc/ holds the design manual of each cell.
+
+## Set-up and use
+
+On a fresh machine two commands do all set-up:
+
+    make          # netlists, layouts and sign-off of every block
+    make test     # unit tests, then the same sign-off runs
+
+Both create a Python virtual environment in `.venv` and install the package into it. CI runs
+`.ci/run`, which installs the system packages that are missing, calls `make test` and prints the open
+items.
+
+| Target | What it does |
+|---|---|
+| `make cells` | rewrites the committed schematics in `cells/` from `design/sizes.toml` |
+| `make netlists` | writes the schematics to `build/cells/`, where the sign-off `rebuilt` check compares them with `cells/` |
+| `make layouts` | draws the layouts into `build/gds/` |
+| `make unit` | the unit tests alone |
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, the benches over corners and mismatch, planted faults |
+| ngspice | every simulation |
+| Magic and netgen | extraction and LVS, run by `signoff` |
+| KLayout | DRC with the kit's deck, run by `signoff` |
+
+`PDK_ROOT` must point at the folder that holds sky130A. The Python packages come from PyPI as
+`pyproject.toml` lists them, and every one of them was served there.
+
+## Sign-off
+
+`signoff run signoff/active_diode.toml` judges the active-diode cell. Only a run whose last line is
+SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on rows of
+`signoff/pending`, which lists every figure, cell and fault of the specification that is not met or
+not built yet, each with its reason. No release is cut while that list holds a row.
