@@ -1,0 +1,175 @@
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from rumpa import gmid
+from rumpa.errors import RumpaError
+from rumpa.gmid import lookup, sweep
+
+CASES = Path(__file__).parent / "cases"
+THERMAL_VOLTAGE = 1.380649e-23 * 300.15 / 1.602176634e-19
+
+
+@pytest.fixture
+def tables(tmp_path):
+    for device in ("nfet_01v8", "pfet_01v8_lvt"):
+        shutil.copy(CASES / f"table_{device}_tt.csv", tmp_path / f"{device}_tt.csv")
+    return tmp_path
+
+
+@pytest.mark.parametrize("device, low, high", [("nfet_01v8", 0.1, 0.2), ("pfet_01v8_lvt", 0.0, 0.1)])
+def test_weak_inversion_gm_id_against_the_slope(tables, device, low, high):
+    table = lookup.load(tables, device, "tt")
+    ratio = table.at("id_w", 0.5, high, 0.9) / table.at("id_w", 0.5, low, 0.9)
+    slope_factor = (high - low) / (THERMAL_VOLTAGE * math.log(ratio))
+
+    middle = table.at("gm_id", 0.5, (low + high) / 2, 0.9)
+
+    assert 1.0 < slope_factor < 2.0
+    assert middle == pytest.approx(1 / (slope_factor * THERMAL_VOLTAGE), rel=0.15)
+
+
+def operating_point(device, length, vgs, vds, vsb, folder):
+    """ID/W and gm/ID of one device from its own ngspice run, a second simulation beside the table."""
+    sign = 1 if device.startswith("n") else -1
+    model = f"sky130_fd_pr__{device}"
+    name = f"@m.xm.m{model}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "op.sp").write_text("\n".join([
+        "* operating point beside the table",
+        f".lib {sweep.model_library('sky130A')} tt",
+        ".temp 27",
+        f"vg g 0 {sign * vgs}", f"vd d 0 {sign * vds}", f"vb b 0 {-sign * vsb}",
+        f"xm d g 0 b {model} w={gmid.WIDTH} l={length}",
+        ".control", "op", f"print {name}[id] {name}[gm]", ".endc", ".end", "",
+    ]))
+    done = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    values = {}
+    for line in done.stdout.splitlines():
+        if line.startswith(name):
+            key, value = line.split("=")
+            values[key.strip()[len(name):]] = float(value)
+    current = values["[id]"]
+    return current / gmid.WIDTH, values["[gm]"] / current
+
+
+def test_off_grid_lookup_against_an_operating_point(tables, tmp_path):
+    table = lookup.load(tables, "nfet_01v8", "tt")
+    point = dict(l=0.6, vgs=0.6125, vds=0.9, vsb=0.1)
+
+    density, gm_id = operating_point("nfet_01v8", point["l"], point["vgs"], point["vds"], point["vsb"], tmp_path / "op")
+
+    assert table.at("id_w", **point) == pytest.approx(density, rel=0.02)
+    assert table.at("gm_id", **point) == pytest.approx(gm_id, rel=0.02)
+
+
+def test_inverse_lookup_returns_the_asked_gm_id(tables):
+    table = lookup.load(tables, "nfet_01v8", "tt")
+
+    for target in (5.0, 12.0, 20.0):
+        vgs = table.vgs_for(target, 0.5, 0.9)
+        assert table.at("gm_id", 0.5, vgs, 0.9) == pytest.approx(target, rel=1e-3)
+        assert table.density_for(target, 0.5, 0.9) == pytest.approx(table.at("id_w", 0.5, vgs, 0.9))
+
+    assert table.vgs_for(20.0, 0.5, 0.9) < table.vgs_for(12.0, 0.5, 0.9)
+
+
+@pytest.mark.parametrize("call, message", [
+    (lambda table: table.at("id_w", 0.3, 0.5, 0.9), "l = 0.3 lies outside"),
+    (lambda table: table.at("id_w", 0.5, 1.9, 0.9), "vgs = 1.9 lies outside"),
+    (lambda table: table.at("id_w", 0.5, 0.5, 1.2), "vds = 1.2 lies outside"),
+    (lambda table: table.at("id_w", 0.5, 0.5, 0.9, vsb=-0.1), "vsb = -0.1 lies outside"),
+    (lambda table: table.at("noise", 0.5, 0.5, 0.9), "no quantity noise"),
+    (lambda table: table.vgs_for(60.0, 0.5, 0.9), "gm/ID = 60.0 is outside"),
+    (lambda table: table.vgs_for(0.01, 0.5, 0.9), "gm/ID = 0.01 is outside"),
+])
+def test_lookup_outside_the_grid_fails(tables, call, message):
+    table = lookup.load(tables, "nfet_01v8", "tt")
+
+    with pytest.raises(RumpaError, match=message):
+        call(table)
+
+
+def spoil_rows(path):
+    lines = path.read_text().splitlines(True)
+    path.write_text("".join(lines[: len(lines) // 2]))
+
+
+def spoil_text(path):
+    path.write_text("\x00\x01 not a table \x02\n" * 10)
+
+
+def spoil_value(path):
+    lines = path.read_text().splitlines(True)
+    fields = lines[10].split(",")
+    fields[5] = "nan"
+    lines[10] = ",".join(fields)
+    path.write_text("".join(lines))
+
+
+def spoil_columns(path):
+    lines = path.read_text().splitlines(True)
+    lines[1] = lines[1].replace("gm_id", "gmid")
+    path.write_text("".join(lines))
+
+
+def spoil_current(path):
+    lines = path.read_text().splitlines(True)
+    fields = lines[10].split(",")
+    fields[4] = "-1e-12"
+    lines[10] = ",".join(fields)
+    path.write_text("".join(lines))
+
+
+@pytest.mark.parametrize("spoil, message", [
+    (lambda path: path.unlink(), "no such table"),
+    (spoil_rows, "do not fill a grid"),
+    (spoil_text, "columns"),
+    (spoil_value, "NaN or infinite"),
+    (spoil_columns, "columns"),
+    (spoil_current, "not positive"),
+])
+def test_damaged_table_fails(tables, spoil, message):
+    spoil(tables / "nfet_01v8_tt.csv")
+
+    with pytest.raises(RumpaError, match=message):
+        lookup.load(tables, "nfet_01v8", "tt")
+
+
+def test_wrong_device_or_corner_fails(tables):
+    with pytest.raises(RumpaError, match="unknown device nfet_nokit"):
+        lookup.load(tables, "nfet_nokit", "tt")
+    with pytest.raises(RumpaError, match="unknown corner sf"):
+        lookup.load(tables, "nfet_01v8", "sf")
+    with pytest.raises(RumpaError, match="unknown device nfet_nokit"):
+        sweep.deck("nfet_nokit", "tt", "sky130A", (0.5,), (0.9,), (0.0,), 1.8, 0.025)
+
+
+def test_wrong_kit_fails(tmp_path, capsys):
+    with pytest.raises(SystemExit) as stop:
+        sweep.main(["--kit", "nokit", "--out", str(tmp_path)])
+
+    assert stop.value.code == 2
+    assert "no kit nokit" in capsys.readouterr().err
+
+
+def test_unset_kit_root_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+
+    with pytest.raises(SystemExit) as stop:
+        sweep.main(["--out", str(tmp_path)])
+
+    assert stop.value.code == 2
+    assert "PDK_ROOT is not set" in capsys.readouterr().err
+
+
+def test_pmos_table_holds_magnitudes(tables):
+    table = lookup.load(tables, "pfet_01v8_lvt", "tt")
+
+    assert table.at("vth", 0.5, 0.9, 0.9) > 0
+    assert table.at("id_w", 0.5, 1.2, 0.9) > table.at("id_w", 0.5, 0.6, 0.9) > 0
+    assert np.isfinite(table.at("ft", 0.5, 1.2, 0.9))

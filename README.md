@@ -16,12 +16,14 @@ On a fresh machine two commands do all set-up:
     make          # netlists, layouts and sign-off of every block
     make test     # unit tests, then the same sign-off runs
 
-Both create a Python virtual environment in `.venv` and install the package into it. CI runs
-`.ci/run`, which installs the system packages that are missing, calls `make test` and prints the open
-items.
+Both create a Python virtual environment in `.venv` and install the packages that `rumpa` imports
+into it; `rumpa` itself runs from the clone. CI runs `.ci/run`, which installs the system packages
+that are missing, calls `make test` and prints the open items. The plots of the gm/ID tables need
+matplotlib as well (`.venv/bin/pip install matplotlib`, then `python -m rumpa.gmid.plot`).
 
 | Target | What it does |
 |---|---|
+| `make tables` | builds the gm/ID tables of the four devices at tt, ss and ff into `build/tables/` |
 | `make cells` | rewrites the committed schematics in `cells/` from `design/sizes.toml` |
 | `make netlists` | writes the schematics to `build/cells/`, where the sign-off `rebuilt` check compares them with `cells/` |
 | `make layouts` | draws the layouts into `build/gds/` |
