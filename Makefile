@@ -3,7 +3,7 @@ export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
 BLOCKS := active_diode
 
-.PHONY: all venv tables cells netlists layouts signoff test unit clean
+.PHONY: all venv tables sizes design netlists layouts check-prediction signoff test unit clean
 
 all: signoff
 
@@ -16,15 +16,25 @@ venv: .venv/installed
 	.venv/bin/pip install --quiet $$(python3 -c 'import tomllib; print(" ".join(tomllib.load(open("pyproject.toml", "rb"))["project"]["dependencies"]))')
 	touch $@
 
-tables: venv
+tables: build/tables/done
+
+build/tables/done: .venv/installed rumpa/gmid/__init__.py rumpa/gmid/sweep.py
 	$(PYTHON) -m rumpa.gmid.sweep --out build/tables
+	touch $@
 
-# refresh the committed schematics after a change of sizes or templates
-cells: venv
-	$(PYTHON) -m rumpa.cli netlist --out cells
+sizes: tables
+	$(PYTHON) -m rumpa.sizing --out build/sizes.toml
 
-netlists: venv
-	$(PYTHON) -m rumpa.cli netlist --out build/cells
+netlists: sizes
+	$(PYTHON) -m rumpa.cli netlist --sizes build/sizes.toml --out build/cells
+
+# refresh the committed sizes and schematics after a change of targets, tables or templates
+design: tables
+	$(PYTHON) -m rumpa.sizing --out design/sizes.toml
+	$(PYTHON) -m rumpa.cli netlist --sizes design/sizes.toml --out cells
+
+check-prediction: tables
+	$(PYTHON) -m rumpa.sizing.check
 
 layouts: venv
 	$(PYTHON) -m rumpa.layout --out build/gds
@@ -32,10 +42,10 @@ layouts: venv
 signoff: tables netlists layouts
 	for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
 
-unit: venv
+unit: tables
 	$(PYTHON) -m pytest -q
 
-test: unit signoff
+test: unit check-prediction signoff
 
 clean:
 	rm -rf build

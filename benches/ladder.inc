@@ -1,6 +1,6 @@
 * Four-stage full-wave ladder at steady state with the storage held at vdd. The pass devices other
-* than D4N conduct as resistive switches of the design drop. Every capacitor starts at the level of
-* the ideal-switch solve, in which each stage adds vdd/8.
+* than D4N conduct as resistive switches near the sized pass device's on-resistance at tt. Every
+* capacitor starts at the level of the ideal-switch solve, in which each stage adds vdd/8.
 .param period=10m ron=450 eps=10u c=100u
 
 * Trapezoidal integration rings in the sensed anode current at steps of 20 us and reads the reverse

@@ -24,8 +24,10 @@ Findings DR-1 to DR-11
      - Each pass device is sized for the same drop at its own gate drive, so D4N is about one
        fifteenth of D1N and the comparators sense about 25 mV.
      - ``active_diode:spec:forward_drop`` and ``active_diode:spec:reverse_charge`` on the cell
-       schematic in the D4N place; the pump rows and the sizer's sensing-margin test stand as
-       ``pump:spec:reverse_charge`` and ``rumpa:sizer``.
+       schematic in the D4N place;
+       ``tests/test_sizing.py::test_pass_device_meets_its_peak_drop_at_its_worst_corner`` and
+       ``test_comparator_meets_the_sensing_margin_and_offset_target``; the other switches' sizing and
+       the pump rows stand as ``rumpa:sizer_pump`` and ``pump:spec:reverse_charge``.
    * - DR-2
      - With an offset sigma of 13 mV, late turn-off gives reverse charge near the 5% limit and
        early offsets were caught by no row.
@@ -33,16 +35,18 @@ Findings DR-1 to DR-11
      - Offset sigma near 3 mV by Pelgrom sizing of the input pair, and the locked mismatch rows
        for drop and reverse charge.
      - ``active_diode:spec:comparator_offset``, ``forward_drop_mismatch`` and
-       ``reverse_charge_mismatch`` (40 samples each, schematic); the sizer target stands as
-       ``rumpa:sizer``.
+       ``reverse_charge_mismatch`` (40 samples each, schematic);
+       ``tests/test_sizing.py::test_offset_target_just_under_every_candidate_fails``.
    * - DR-3
      - A rail-side pfet_01v8_lvt idling in reverse leaks 484 nA per 10 um at ff_hot, more than the
        forward charge of D4P.
      - high
      - Per-position sizing, regular-Vt pfet_01v8 for D4P, and a sizer bound of 1% off-state charge
        at ff_hot.
-     - ``switch_p`` is drawn with pfet_01v8; the bound and the pump row stand as
-       ``rumpa:sizer`` and ``pump:spec:reverse_charge``.
+     - ``switch_p`` is drawn with pfet_01v8;
+       ``tests/test_sizing.py::test_leakage_just_past_its_bound_fails`` for the sizer's bound on the
+       active diode; the pump's D4P and its row stand as ``rumpa:sizer_pump`` and
+       ``pump:spec:reverse_charge``.
    * - DR-4
      - A PMOS switch's n-well and deep n-well are one net in SKY130, so a deep n-well ring tied to
        VSTORE shorts the positive column to the storage.
@@ -76,9 +80,9 @@ Findings DR-1 to DR-11
      - high
      - Pre-charge from the ideal-switch solve, a settle of at least six time constants, and two
        windows that must agree within 1%.
-     - ``benches/ladder.inc`` pre-charges every capacitor to the ideal-switch levels; the benches
-       settle 240 cycles; ``tests/test_measure.py::test_storage_charge_agreement_limit`` (0.99%
-       passes, 1.01% fails). The solve in the stage module stands as ``rumpa:stage_equations``.
+     - ``tests/test_equations.py::test_bench_precharge_matches_the_solve`` and
+       ``test_solve_settles_on_the_precharge``; the benches settle 240 cycles;
+       ``tests/test_measure.py::test_storage_charge_agreement_limit`` (0.99% passes, 1.01% fails).
    * - DR-9
      - The passive pump reached 0.15 V after 2 s at ss_cold, and logic released at a fixed VDDC may
        never switch there.
@@ -91,7 +95,9 @@ Findings DR-1 to DR-11
      - medium
      - Compare at 220 mV and 1.2 V within a factor of 1.4, or at 220 mV and 1.5 V, with the power
        prediction taken from the stage equation.
-     - Not built: ``rumpa:fault:stage_sign``.
+     - The ``stage_sign`` fault of ``signoff/active_diode.toml`` and ``make check-prediction`` at
+       220 mV and 1.2 V; the power half, which the fault cannot move, stands as
+       ``rumpa:prediction_power``.
    * - DR-11
      - The run count and run length of CI were not budgeted.
      - medium
@@ -125,11 +131,12 @@ Cases found by reading the plan after the first review, each run on the shortest
      - The sensing margin asks for 3 sigma plus delay error under 2.5 mV, so an offset sigma near
        3 mV breaks it, and at 1.5 V storage the smaller sensed drop could make a late or early
        part chatter or stall.
-     - The sigma target is 0.8 mV or less with the delay share. The hand-sized input pair and loads
-       give 0.75 mV on the schematic. A project row runs 40 samples at 220 mV and 1.5 V storage and
-       requires one turn-on in every cycle and positive storage charge.
+     - The sigma target is 0.8 mV or less, and 3 sigma with the delay error stays under 2.5 mV at
+       every corner. The sizer meets both (0.54 mV over 40 samples on the schematic). A project row
+       runs 40 samples at 220 mV and 1.5 V storage and requires one turn-on in every cycle and
+       positive storage charge.
      - ``active_diode:spec:clean_switching_1v5`` and ``active_diode:spec:storage_charge_1v5``;
-       the sizer target stands as ``rumpa:sizer``.
+       ``tests/test_equations.py::test_sensing_margin_just_past_a_tenth``.
    * - SR-3
      - The pump's quiescent figure counted only VDDC, while the source holding VSTORE feeds the
        leakage of D4P and the ladder uncounted.

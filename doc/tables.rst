@@ -19,7 +19,7 @@ tables come from ngspice DC sweeps of the kit's models, built by ``make tables``
      - tt at 27 C, ss at -40 C, ff at 85 C (the transistor corners of the locked tt, ss_cold and
        ff_hot)
    * - L
-     - 0.35, 0.5, 0.7, 1, 2 and 4 um, at W of 5 um
+     - 0.35, 0.5, 0.7, 1, 2, 4, 10 and 20 um, at W of 5 um
    * - VGS
      - 0 to 1.8 V in 25 mV steps
    * - VDS
@@ -27,8 +27,9 @@ tables come from ngspice DC sweeps of the kit's models, built by ``make tables``
    * - VSB
      - 0, 0.2 and 0.4 V
 
-Each table holds 9,198 points. For a PMOS device every voltage and current is a magnitude, VGS meaning
-the source above the gate and VSB the body above the source.
+Each table holds 12,264 points. The lengths of 10 and 20 um serve the comparator's long-channel
+loads. For a PMOS device every voltage and current is a magnitude, VGS meaning the source above the
+gate and VSB the body above the source.
 
 .. list-table:: Quantities
    :header-rows: 1
@@ -109,4 +110,4 @@ Run time
    ratio: the sweeps give 6074 times the points per second
 
 Most of a one-point run is the six seconds that ngspice takes to load the models, which the sweeps
-pay once for 9,198 points.
+pay once for 12,264 points.

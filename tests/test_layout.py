@@ -203,6 +203,28 @@ def test_switch_n_gates_follow_the_sizes():
     assert lengths == [(350, 420), (350, 420), (350, 1000)]
 
 
+def test_tie_pad_stays_within_a_one_column_strap():
+    figure = Figure()
+    strap = Box(0, 1000, nm(rules.MCON + 2 * rules.M1_ENCL_MCON), 1300)
+    cells.tie(figure, strap, Box(-1000, 0, 1000, 170))
+    met1 = region(figure, "met1")
+    assert met1.count() == 1
+    joined = as_box(met1.bbox())
+    assert (joined.x0, joined.x1) == (strap.x0, strap.x1)
+
+
+# a single finger's source strap is one contact column wide, and the pin run beside it once made a notch
+@pytest.mark.parametrize("w", [1.52, 3.0, 4.56])
+@pytest.mark.parametrize("name", sorted(cells.CELLS))
+def test_single_finger_switches_keep_met1_spacing(name, w):
+    table = small_table()
+    table["switch_n"]["pass"].update(w=w, fingers=1)
+    table["switch_p"]["pass"].update(w=w, fingers=1)
+    figure = cells.CELLS[name](table)
+    marks = region(figure, "met1").space_check(nm(rules.M1_SPACE), False, kdb.Metrics.Euclidian)
+    assert marks.is_empty(), [str(pair) for pair in marks.each()]
+
+
 def test_a_device_that_is_not_a_mos_is_refused():
     table = small_table()
     table["switch_p"]["pass"]["model"] = "res_xhigh_po"

@@ -1,6 +1,6 @@
 DEVICES = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt")
 CORNERS = {"tt": 27, "ss": -40, "ff": 85}
-LENGTHS = (0.35, 0.5, 0.7, 1.0, 2.0, 4.0)
+LENGTHS = (0.35, 0.5, 0.7, 1.0, 2.0, 4.0, 10.0, 20.0)
 VGS_STEP = 0.025
 VGS_STOP = 1.8
 VDS = (0.05, 0.1, 0.2, 0.45, 0.9, 1.35, 1.8)

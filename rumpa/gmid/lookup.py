@@ -62,6 +62,18 @@ class Table:
         low, high = curve[index - 1], curve[index]
         return float(vgs[index - 1] + (vgs[index] - vgs[index - 1]) * (low - gm_id) / (low - high))
 
+    def vgs_at(self, density, l, vds, vsb=0.0):
+        """The gate voltage at which ID/W reaches the given density, in A/um."""
+        self.check(l, vsb, vds, self.axes[3][0])
+        vgs = np.linspace(self.axes[3][0], self.axes[3][-1], 20 * (len(self.axes[3]) - 1) + 1)
+        points = np.column_stack([np.full_like(vgs, np.log(l)), np.full_like(vgs, vsb), np.full_like(vgs, vds), vgs])
+        curve = self.interpolators["id_w"](points)
+        target = np.log(density)
+        if not (curve[0] <= target <= curve[-1]) or np.any(np.diff(curve) <= 0):
+            raise RumpaError(f"{self.path}: ID/W = {density:.3g} A/um is outside what L = {l}, VDS = {vds}, "
+                             f"VSB = {vsb} reaches between VGS {vgs[0]:g} and {vgs[-1]:g} V")
+        return float(np.interp(target, curve, vgs))
+
     def density_for(self, gm_id, l, vds, vsb=0.0):
         """ID/W in A/um at the given gm/ID."""
         return self.at("id_w", l, self.vgs_for(gm_id, l, vds, vsb), vds, vsb)

@@ -40,8 +40,11 @@ def between(a, b):
 def tie(figure, strap, li, x=None):
     """Joins a met1 strap to the li below or above it through contacts at `x` (default: the strap's middle)."""
     x = strap.center[0] if x is None else x
-    half = nm(0.145)
-    stack = figure.place(via_stack(Box(x - half, li.y0, x + half, li.y1), "li1", "met1"))
+    # A pad wider than its strap leaves a notch under any wire that carries the strap on sideways, so
+    # the pad is a contact column's width, that of the narrowest strap (a single finger's), and grows
+    # along the join to reach its area.
+    half = nm(rules.MCON / 2 + rules.M1_ENCL_MCON)
+    stack = figure.place(via_stack(Box(x - half, li.y0, x + half, li.y1), "li1", "met1", "y"))
     figure.add("met1", between(stack.terminal("met1"), strap))
 
 

@@ -1,0 +1,181 @@
+Sizing report
+=============
+
+Design
+------
+
+``python -m rumpa.sizing`` sizes the active-diode cell. It reads the locked specification
+(``signoff/active_diode.limits.toml``) for the drop row's operating point and the corners, the design
+targets (``design/targets.toml``) and the gm/ID tables, and writes ``design/sizes.toml``.
+``rumpa.netlist`` turns the sizes into the schematics in ``cells/``. ``make design`` refreshes both
+committed files, and the sign-off ``rebuilt`` check holds them to the copies that ``make`` builds
+from scratch.
+
+Every device is sized at the drop row's point, 220 mV peak and 1.2 V storage, and at the corner
+where it has the least margin. The sizes file records that corner with each sized device. The
+driver, the selector and the ``switch_p`` pass device are taken from the targets as they stand.
+The pump's own sizing of ``switch_p`` is not built yet.
+
+Equations
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Function
+     - Relation
+   * - ``stages``
+     - ``open_circuit``
+     - equation (1) of the reference design, 2 n (V_peak - V_D)
+   * -
+     - ``stage_count``
+     - the fewest n whose open-circuit output reaches the storage voltage: 4 for 1.5 V at 220 mV and a
+       25 mV drop
+   * -
+     - ``output_current``, ``output_resistance``
+     - (open-circuit output - storage) over the output resistance
+   * -
+     - ``precharge``
+     - each of the eight switches adds an eighth of the held storage
+   * -
+     - ``solve``
+     - ngspice run of the ladder with eight ideal switches of one resistance, started at the
+       pre-charge and run 60 cycles, measured over 10
+   * - ``rectifier``
+     - ``stage_efficiency``
+     - V_rect / (V_rect + 2 V_D)
+   * - ``comparator``
+     - ``threshold_sigma``
+     - Pelgrom with the kit's coefficients, 3.356 mV um for nfet_01v8 and 10.89 mV um for
+       pfet_01v8_lvt
+   * -
+     - ``offset_sigma``
+     - an input threshold step referred by gm over the source transconductance, a load current step
+       by kT/q
+   * -
+     - ``ramp_delay_error``
+     - the sensed voltage that the turn-off ramp passes while the output swings to the trip point,
+       sqrt(2 C swing slope / gms)
+
+The solve stops with an error if any node settles more than 2 mV from the pre-charge. At 220 mV and
+1.2 V it settled within 1 mV of it with 1 ohm switches and within 0.03 mV with 556 ohm switches,
+which are the levels that ``benches/ladder.inc`` starts from (``tests/test_equations.py``).
+
+Pass device
+-----------
+
+The sizer finds the switch resistance at which the lowest switch of the solved ladder peaks at the
+25 mV target (DR-1): 556.0 ohm, with 7.74 uA of output current, a 45.0 uA peak and a turn-off slope
+of 32.8 V/s. It divides the pass device's on-resistance times width at each corner, read from the
+tables at 1.2 V of gate drive and 50 mV across, by that resistance.
+
+.. list-table:: nfet_01v8_lvt, L 0.35 um, gate at 1.2 V
+   :header-rows: 1
+
+   * - Corner
+     - R times W (ohm um)
+     - On-resistance at 4.56 um (ohm)
+   * - tt
+     - 2241
+     - 491
+   * - ss_cold
+     - 1841
+     - 404
+   * - ff_hot
+     - 2534
+     - 556
+
+ff_hot has the highest resistance, so the device is 4.56 um wide in one finger. At ff_hot and 0.45 V
+in reverse it leaks 0.0015% of its forward charge, far under the 1% bound (DR-3).
+
+Comparator
+----------
+
+The sizer tries every input width (20, 30 and 40 um at L 4 um) with every load width (4 to 32 um at
+L 20 um). For each it sets the bias resistor for 45 nA at tt and 1.5 V, then at each corner at 1.2 V
+finds the bias current, the gm/ID of inputs and loads, the offset sigma and the delay error. A
+candidate passes where 3 sigma plus the delay error stay under a tenth of the 25 mV peak drop at every
+corner and sigma stays under 0.8 mV (SR-2). The smallest gate area that passes is chosen.
+
+.. list-table:: Chosen comparator at 1.2 V
+   :header-rows: 1
+
+   * - Corner
+     - Bias (nA)
+     - Offset sigma (mV)
+     - Delay error (mV)
+     - Room left (mV)
+   * - tt
+     - 27.5
+     - 0.530
+     - 0.732
+     - 0.18
+   * - ss_cold
+     - 10.5
+     - 0.514
+     - 0.932
+     - 0.03
+   * - ff_hot
+     - 43.7
+     - 0.533
+     - 0.689
+     - 0.21
+
+The inputs are 33 and 30 um by 4 um, the load and mirror 12 by 20 um, the hysteresis load 3 by 20 um,
+and the bias resistor 1955 um of 0.35 um high-sheet poly, 14.4 Mohm. The resistor's value follows
+the kit's model, whose body is 56 nm narrower than drawn and narrower again under 0.69 um, where
+current crowds. A first version that took the drawn width gave a resistor 29% longer and a bias
+20% under its target, which the idle bench showed. ss_cold has the least room,
+because its bias current is lowest.
+
+The offset bench over 40 samples at tt and 1.5 V gave a sigma of 0.539 mV against the 0.530 mV
+predicted at 1.2 V (``signoff sim signoff/active_diode.toml offset --schematic``). The delay model
+is conservative. On the hand-sized design the offset bench's turn-off threshold moved by 0.26 mV at tt
+between ramps of 1 and 20 mV/ms, which the model, given the bench's slope and the sense inverter's
+own trip point, puts at 0.48 mV.
+
+Predictions against ngspice
+---------------------------
+
+The prediction takes the ladder's output resistance from the solve with 1 ohm switches (46.38 kohm,
+12.07 uA into 1.2 V), the pulse shape from the solve with switches of the pass device's tt
+resistance, and iterates equation (1) with the switch drop until current and drop agree. The power is
+the bias branch at the storage level, the mirror branch for the conducting share of the cycle (26%),
+and the pass gate's charge at 100 Hz. ``make check-prediction`` (``python -m rumpa.sizing.check``)
+compares both with the ``conduction`` and ``power`` benches at tt, 220 mV and 1.2 V on the committed
+schematic, and fails outside a factor of 1.4.
+
+.. list-table:: Prediction check at tt, 220 mV, 1.2 V
+   :header-rows: 1
+
+   * - Figure
+     - Predicted
+     - ngspice
+     - Factor
+   * - forward drop
+     - 19.71 mV
+     - 18.66 mV
+     - 1.056
+   * - active power
+     - 0.0416 uW
+     - 0.0433 uW
+     - 1.039
+   * - forward drop, stage-sign fault
+     - 45.11 mV
+     - 18.66 mV
+     - 2.417
+
+With the sign of the drop flipped in equation (1) (``tests/faults/stage_sign.patch``, the
+``stage_sign`` fault of the sign-off run) the predicted current rises from 8.68 to 19.86 uA, and the
+drop prediction falls outside the factor, so the check fails as it must. The comparison stays at
+the drop row's point.
+
+The power half cannot fail under that fault. The benches hold the storage, so the storage level and
+the gate charge that the prediction takes from the operating point do not depend on equation (1),
+and neither does the bias branch. The fault moves the predicted power by nothing, and the miss stands
+on ``signoff/pending`` as ``rumpa:prediction_power``.
+
+The numbers in this report come from ``python -m rumpa.sizing`` and ``python -m rumpa.sizing.check``
+on the tables of ``make tables``, and, for the fault, from the same check on a copy of the
+repository with the patch applied.

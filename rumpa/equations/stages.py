@@ -1,0 +1,168 @@
+import math
+import os
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from rumpa.errors import RumpaError
+
+# nodes of the ladder, from VSS up, and the level of each in eighths of the held storage voltage
+NODES = ("x2n", "y1n", "x1n", "ref", "x1p", "y1p", "x2p")
+
+# A switch law whose current at zero bias is eps / (2 r); with eps at 10 uV it is an ideal
+# switch of resistance r to within a few nanoamperes, and its smooth corner keeps Newton steps small.
+SWITCH_EPS = 10e-6
+
+
+def open_circuit(stages, vpeak, drop):
+    """Equation (1) of the reference design: the open-circuit output of an n-stage full-wave pump."""
+    return 2 * stages * (vpeak - drop)
+
+
+def stage_count(storage, vpeak, drop):
+    """The fewest stages whose open-circuit output reaches the storage voltage."""
+    per_stage = open_circuit(1, vpeak, drop)
+    if per_stage <= 0:
+        raise RumpaError(f"a peak of {vpeak} V with a drop of {drop} V gives no output")
+    return math.ceil(storage / per_stage - 1e-9)
+
+
+def output_current(stages, vpeak, drop, storage, resistance):
+    """Current into a held storage voltage, from the open-circuit output and the output resistance."""
+    return (open_circuit(stages, vpeak, drop) - storage) / resistance
+
+
+def output_resistance(stages, vpeak, storage, current):
+    """Output resistance of a ladder of zero-drop switches that delivers the given current."""
+    if current <= 0:
+        raise RumpaError(f"a ladder that delivers {current} A has no output resistance")
+    return (open_circuit(stages, vpeak, 0.0) - storage) / current
+
+
+def precharge(storage):
+    """Mean level of every ladder node above VSS with equal switches: each of the eight adds storage/8."""
+    return {node: storage * (index + 1) / 8 for index, node in enumerate(NODES)}
+
+
+@dataclass(frozen=True)
+class Solve:
+    """Steady state of the four-stage ladder with ideal switches of equal resistance."""
+
+    vpeak: float
+    storage: float
+    switch: float
+    current: float
+    levels: dict
+    peak: float
+    moment: float
+    slope: float
+    duty: float
+
+    @property
+    def drop(self):
+        """Conduction energy over forward charge of the lowest switch, V."""
+        return self.switch * self.moment
+
+
+def solve(vpeak, storage, switch, folder, source=250.0, capacitance=100e-6, period=10e-3, settle=60, window=10):
+    """Run the ideal-switch ladder in ngspice to steady state and read the lowest switch's current.
+
+    The ladder starts from the equal-step levels, and the run fails if its measured levels stray more
+    than 2 mV from them, since the benches pre-charge to the same levels."""
+    if not (vpeak > 0 and storage > 0 and switch > 0):
+        raise RumpaError(f"the ladder solve needs a positive peak, storage and switch resistance, "
+                         f"not {vpeak}, {storage}, {switch}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / "ladder.sp").write_text(deck(vpeak, storage, switch, source, capacitance, period, settle, window))
+    try:
+        done = subprocess.run(["ngspice", "-b", "ladder.sp"], cwd=folder, capture_output=True, text=True, timeout=600,
+                              env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
+    except FileNotFoundError:
+        raise RumpaError("ngspice is not on PATH") from None
+    (folder / "ladder.log").write_text(done.stdout + done.stderr)
+    data = folder / "ladder.txt"
+    if done.returncode != 0 or not data.is_file():
+        raise RumpaError(f"{folder}: the ladder solve failed; see ladder.log")
+
+    # waveforms over the window
+    columns = np.loadtxt(data, skiprows=1)
+    time, current = columns[:, 0], columns[:, 1]
+    levels = dict(zip(NODES, columns[:, 2:2 + len(NODES)].T))
+    start = settle * period
+    inside = time >= start
+    time, current = time[inside], current[inside]
+    span = time[-1] - time[0]
+    forward = np.maximum(current, 0)
+    charge = np.trapezoid(forward, time)
+    if charge <= 0 or span < 0.99 * window * period:
+        raise RumpaError(f"{folder}: the ladder solve carried no forward current over its window")
+
+    # turn-off slope of the forward voltage, between 30% and 5% of the peak on each falling edge
+    slopes = []
+    for high_time, low_time in zip(falling_crossings(time, forward, 0.3 * forward.max()),
+                                   falling_crossings(time, forward, 0.05 * forward.max())):
+        if low_time > high_time:
+            slopes.append(switch * 0.25 * forward.max() / (low_time - high_time))
+    mean_levels = {node: float(np.trapezoid(values[inside], time) / span) for node, values in levels.items()}
+    expected = precharge(storage)
+    for node, level in mean_levels.items():
+        if abs(level - expected[node]) > 2e-3:
+            raise RumpaError(f"{folder}: node {node} settled at {level:.4f} V, not the {expected[node]:.4f} V of the "
+                             "equal-step pre-charge")
+
+    return Solve(
+        vpeak=vpeak, storage=storage, switch=switch,
+        current=float(np.trapezoid(current, time) / span),
+        levels=mean_levels,
+        peak=float(forward.max()),
+        moment=float(np.trapezoid(forward * forward, time) / charge),
+        slope=float(np.median(slopes)) if slopes else float("nan"),
+        duty=float(np.trapezoid((forward > 0.01 * forward.max()).astype(float), time) / span),
+    )
+
+
+def falling_crossings(time, wave, level):
+    """Times at which a waveform falls through a level, interpolated."""
+    above = wave >= level
+    index = np.flatnonzero(above[:-1] & ~above[1:])
+    share = (wave[index] - level) / (wave[index] - wave[index + 1])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def deck(vpeak, storage, switch, source, capacitance, period, settle, window):
+    levels = precharge(storage)
+    law = "i={{(v({a},{k})+sqrt(v({a},{k})*v({a},{k})+{eps}*{eps}))/(2*{r})}}"
+    switches = [("1p", "ref", "x1p"), ("2p", "x1p", "y1p"), ("3p", "y1p", "x2p"), ("4p", "x2p", "vst"),
+                ("1n", "x1n", "ref"), ("2n", "y1n", "x1n"), ("3n", "x2n", "y1n"), ("4n", "vss", "x2n")]
+    lines = [
+        "* ideal-switch ladder",
+        f"vstore vst 0 {storage}",
+        "vvss vss 0 0",
+        f"vsrc in0 ref sin(0 {vpeak} {1 / period})",
+        f"rsrc in0 in {source}",
+        f"cx1p in x1p {capacitance} ic={levels['ref'] - levels['x1p']}",
+        f"cx2p x1p x2p {capacitance} ic={levels['x1p'] - levels['x2p']}",
+        f"cy1p ref y1p {capacitance} ic={levels['ref'] - levels['y1p']}",
+        f"cy2p y1p vst {capacitance} ic={levels['y1p'] - storage}",
+        f"cx1n in x1n {capacitance} ic={levels['ref'] - levels['x1n']}",
+        f"cx2n x1n x2n {capacitance} ic={levels['x1n'] - levels['x2n']}",
+        f"cy1n ref y1n {capacitance} ic={levels['ref'] - levels['y1n']}",
+        f"cy2n y1n 0 {capacitance} ic={levels['y1n']}",
+        f".ic v(ref)={levels['ref']} v(x2n)={levels['x2n']}",
+    ]
+    for name, anode, cathode in switches:
+        lines.append(f"bs{name} {anode} {cathode} " + law.format(a=anode, k=cathode, eps=SWITCH_EPS, r=switch))
+    lines += [
+        ".save all @bs4n[i]",
+        ".option method=gear",
+        f".tran {period / 200} {(settle + window) * period} uic",
+        ".control", "run", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+        "let lowest = @bs4n[i]",
+        "wrdata ladder.txt lowest " + " ".join(f"v({node})" for node in NODES),
+        ".endc", ".end", "",
+    ]
+    return "\n".join(lines)

@@ -1,0 +1,338 @@
+import math
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from scipy.optimize import brentq
+
+from rumpa import gmid
+from rumpa.equations import comparator, stages
+from rumpa.errors import RumpaError
+from rumpa.gmid.lookup import load as load_table
+from rumpa.sizes import GRID, pdk_root
+
+# the pass device's on-resistance is read at this drain voltage, the lowest of the tables and
+# near the 25 mV that it carries at its peak
+ON_VOLTAGE = 0.05
+
+# the diode-connected bias devices sit near this drain voltage, which is on the tables' grid
+DIODE_VOLTAGE = 0.45
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    table: str
+    temp: float
+
+
+@dataclass(frozen=True)
+class Spec:
+    vpeak: float
+    storage: float
+    drop_limit: float
+    corners: tuple
+
+
+def read_toml(path, what):
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise RumpaError(f"{path}: no such {what}") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise RumpaError(f"{path}: the {what} is not valid TOML ({error})") from None
+
+
+def read_spec(path):
+    """The drop row's operating point and the corners, from the locked specification of the cell."""
+    table = read_toml(path, "specification")
+    rows = [row for row in table.get("spec", []) if isinstance(row, dict) and row.get("name") == "forward_drop"]
+    if len(rows) != 1:
+        raise RumpaError(f"{path}: the specification needs one forward_drop row, not {len(rows)}")
+    row = rows[0]
+    point = row.get("at", {})
+    try:
+        vpeak, storage, limit = float(point["vpeak"]), float(point["vdd"]), float(row["max"]) / 1000
+    except (KeyError, TypeError, ValueError):
+        raise RumpaError(f"{path}: the forward_drop row needs a max and at = {{vpeak, vdd}} as single numbers") from None
+
+    corners = []
+    for entry in table.get("corner", []):
+        process, temp = entry.get("process"), entry.get("temp")
+        if process not in gmid.CORNERS:
+            raise RumpaError(f"{path}: corner {entry.get('name')} has process {process!r}, which the tables lack")
+        if temp != gmid.CORNERS[process]:
+            raise RumpaError(f"{path}: corner {entry.get('name')} is at {temp} C, the tables of {process} at "
+                             f"{gmid.CORNERS[process]} C")
+        corners.append(Corner(entry["name"], process, float(temp)))
+    if not corners:
+        raise RumpaError(f"{path}: the specification names no corner")
+    return Spec(vpeak, storage, limit, tuple(corners))
+
+
+def read_targets(path):
+    targets = read_toml(path, "design targets")
+    for section in ("pump", "pass", "selector", "comparator", "driver", "switch_p"):
+        if not isinstance(targets.get(section), dict):
+            raise RumpaError(f"{path}: the design targets need a [{section}] table")
+    return targets
+
+
+def worst(values):
+    """The corner with the greatest value, and that value."""
+    if not values:
+        raise RumpaError("no corner to choose from")
+    corner = max(values, key=values.get)
+    return corner, values[corner]
+
+
+def snap(value, step=GRID):
+    """Round up to the layout grid."""
+    return math.ceil(value / step - 1e-9) * step
+
+
+def sheet_resistance(kit="sky130A"):
+    """The high-sheet poly resistance per square at the nominal corner, from the kit."""
+    path = pdk_root() / kit / "libs.tech" / "combined" / "continuous" / "parameters_res_nom.spice"
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise RumpaError(f"{path}: the kit's resistor parameters are missing") from None
+    match = re.search(r"sw_sky130_fd_pr__res_xhigh_po_rs\s*=\s*\{?\s*([0-9.]+(?:[eE][-+]?[0-9]+)?)", text)
+    if not match:
+        raise RumpaError(f"{path}: no sheet resistance of res_xhigh_po")
+    return float(match.group(1))
+
+
+def effective_width(width):
+    """Width of a high-sheet poly body as the kit's model takes it: 56 nm narrower, and narrower again
+    below 0.69 um, where current crowds."""
+    return width - 0.056 - 0.0672 * max(0.69 - width, 0.0)
+
+
+def head_resistance(width):
+    return 188.2 / (effective_width(width) + 1.41)
+
+
+def resistor_ohms(length, width):
+    """A high-sheet poly resistor's value, body and both heads, at the nominal corner."""
+    return sheet_resistance() * (length - 0.0592) / effective_width(width) + 2 * head_resistance(width)
+
+
+def resistor_length(resistance, width):
+    return (resistance - 2 * head_resistance(width)) * effective_width(width) / sheet_resistance() + 0.0592
+
+
+class Sizer:
+    """Sizes the active-diode cell at the drop row's operating point, each device at its worst corner."""
+
+    def __init__(self, spec, targets, tables, work):
+        self.spec = spec
+        self.targets = targets
+        self.work = Path(work)
+        self.tables = {}
+        for corner in spec.corners:
+            for model in {targets["pass"]["model"], targets["comparator"]["input_model"],
+                          targets["comparator"]["load_model"], "nfet_01v8", "pfet_01v8"}:
+                self.tables[(model, corner.table)] = load_table(tables, model, corner.table)
+        self.report = {"worst_corner": {}}
+        self.solves = {}
+
+    def table(self, model, corner):
+        return self.tables[(model, corner.table)]
+
+    def solve(self, switch):
+        switch = round(switch, 3)
+        if switch not in self.solves:
+            pump = self.targets["pump"]
+            self.solves[switch] = stages.solve(self.spec.vpeak, self.spec.storage, switch,
+                                               self.work / f"solve_{switch:.3f}", source=pump["source_resistance"],
+                                               capacitance=pump["capacitance"], period=1 / pump["frequency"])
+        return self.solves[switch]
+
+    # pass device
+
+    def switch_resistance(self):
+        """On-resistance of every ladder switch that gives the lowest switch its target peak drop."""
+        target = self.targets["pass"]["peak_drop"]
+
+        def excess(log_resistance):
+            solved = self.solve(math.exp(log_resistance))
+            return solved.switch * solved.peak - target
+
+        return math.exp(brentq(excess, math.log(20.0), math.log(20000.0), xtol=1e-3))
+
+    def resistance_width(self, corner, width_um=1.0):
+        """On-resistance times width of the pass device, ohm um, with its gate at the storage voltage."""
+        passing = self.targets["pass"]
+        density = self.table(passing["model"], corner).at("id_w", passing["length"], self.spec.storage, ON_VOLTAGE)
+        return ON_VOLTAGE / density / width_um
+
+    def size_pass(self):
+        passing = self.targets["pass"]
+        switch = round(self.switch_resistance(), 3)
+        solved = self.solve(switch)
+        rw = {corner.name: self.resistance_width(corner) for corner in self.spec.corners}
+        corner_name, worst_rw = worst(rw)
+        width = worst_rw / switch
+        fingers = max(1, math.ceil(width / passing["finger_width"] - 1e-9))
+        finger = snap(width / fingers)
+
+        # off-state leakage at the fast corner against the forward charge
+        fast = next((corner for corner in self.spec.corners if corner.table == "ff"), None)
+        if fast is None:
+            raise RumpaError("the specification has no ff corner for the leakage bound")
+        leakage = self.table(passing["model"], fast).at("id_w", passing["length"], 0.0, passing["reverse_voltage"])
+        share = leakage * finger * fingers / solved.current
+        if share > passing["leakage_share"]:
+            raise RumpaError(f"the pass device leaks {100 * share:.2f}% of its forward charge at {fast.name}, over the "
+                             f"{100 * passing['leakage_share']:g}% bound")
+
+        self.report["switch_resistance"] = round(switch, 3)
+        self.report["worst_corner"]["pass"] = corner_name
+        self.report["pass_leakage_share"] = share
+        self.solved = solved
+        return {"model": passing["model"], "w": round(finger * fingers, 3), "l": passing["length"],
+                "fingers": fingers, "corner": corner_name}, rw
+
+    # comparator
+
+    def bias_current(self, corner, supply, load_width, input_width, resistance):
+        """Current of the bias branch: the supply less the load's and the input's gate voltages, over R."""
+        comparator_targets = self.targets["comparator"]
+        load = self.table(comparator_targets["load_model"], corner)
+        inputs = self.table(comparator_targets["input_model"], corner)
+        length_p, length_n = comparator_targets["load_length"], comparator_targets["input_length"]
+
+        def excess(log_current):
+            current = math.exp(log_current)
+            vsg = load.vgs_at(current / load_width, length_p, DIODE_VOLTAGE)
+            vgs = inputs.vgs_at(current / input_width, length_n, DIODE_VOLTAGE)
+            return supply - vsg - vgs - current * resistance
+
+        # the search starts where both devices leave their leakage floor at zero gate voltage
+        floor = 1.01 * max(load.at("id_w", length_p, 0.0, DIODE_VOLTAGE) * load_width,
+                           inputs.at("id_w", length_n, 0.0, DIODE_VOLTAGE) * input_width)
+        if excess(math.log(floor)) <= 0:
+            raise RumpaError(f"the bias branch carries no current above leakage at {supply} V and {corner.name}")
+        return math.exp(brentq(excess, math.log(floor), math.log(1e-6), xtol=1e-4))
+
+    def bias_resistor(self, load_width, input_width):
+        """Length of the bias resistor that gives the target current at tt and the pump's storage level."""
+        comparator_targets = self.targets["comparator"]
+        current = comparator_targets["bias_current"]
+        typical = next(corner for corner in self.spec.corners if corner.table == "tt")
+        load = self.table(comparator_targets["load_model"], typical)
+        inputs = self.table(comparator_targets["input_model"], typical)
+        vsg = load.vgs_at(current / load_width, comparator_targets["load_length"], DIODE_VOLTAGE)
+        vgs = inputs.vgs_at(current / input_width, comparator_targets["input_length"], DIODE_VOLTAGE)
+        resistance = (self.targets["pump"]["storage"] - vsg - vgs) / current
+        width = comparator_targets["resistor_width"]
+        length = float(round(resistor_length(resistance, width)))
+        return length, resistor_ohms(length, width)
+
+    def margin(self, corner, pass_width, rw, input_width, load_width, resistance):
+        """Offset sigma, delay error and sensing margin of one comparator size at one corner."""
+        comparator_targets = self.targets["comparator"]
+        driver = self.targets["driver"]
+        supply = self.spec.storage
+        current = self.bias_current(corner, supply, load_width, input_width * comparator_targets["early_ratio"],
+                                    resistance)
+        inputs = self.table(comparator_targets["input_model"], corner)
+        load = self.table(comparator_targets["load_model"], corner)
+        length_n, length_p = comparator_targets["input_length"], comparator_targets["load_length"]
+
+        input_gm_id = inputs.at("gm_id", length_n, inputs.vgs_at(current / input_width, length_n, DIODE_VOLTAGE),
+                                DIODE_VOLTAGE)
+        load_gm_id = load.at("gm_id", length_p, load.vgs_at(current / load_width, length_p, DIODE_VOLTAGE),
+                             DIODE_VOLTAGE)
+        pair = math.hypot(comparator.threshold_sigma(comparator_targets["input_model"], input_width, length_n),
+                          comparator.threshold_sigma(comparator_targets["input_model"],
+                                                     input_width * comparator_targets["early_ratio"], length_n))
+        loads = math.sqrt(2) * comparator.threshold_sigma(comparator_targets["load_model"], load_width, length_p)
+        sigma = comparator.offset_sigma(input_gm_id, pair, load_gm_id, loads, corner.temp)
+
+        # output node: the sense inverter's gates and the wiring
+        capacitance = comparator_targets["output_wiring"]
+        for name in ("sense_n", "sense_p"):
+            device = driver[name]
+            capacitance += device["w"] * self.table(device["model"], corner).at("cgg_w", device["l"], supply / 2,
+                                                                                DIODE_VOLTAGE)
+        on_resistance = rw[corner.name] / pass_width
+        slope = self.solved.slope * on_resistance / self.solved.switch
+        delay = comparator.ramp_delay_error(capacitance, supply / 2, slope, current, corner.temp)
+        sensed = on_resistance * self.solved.peak
+        room = comparator.sensing_margin(sigma, delay, self.targets["pass"]["peak_drop"], comparator_targets["margin_share"])
+        return {"sigma": sigma, "delay": delay, "sensed": sensed, "margin": room, "current": current}
+
+    def size_comparator(self, pass_width, rw):
+        comparator_targets = self.targets["comparator"]
+        length_n, length_p = comparator_targets["input_length"], comparator_targets["load_length"]
+        share = comparator_targets["hysteresis_share"]
+        choices = []
+        for input_width in comparator_targets["input_widths"]:
+            for load_width in comparator_targets["load_widths"]:
+                anode_width = snap(input_width * comparator_targets["early_ratio"])
+                resistor, resistance = self.bias_resistor(load_width, anode_width)
+                results = {corner.name: self.margin(corner, pass_width, rw, input_width, load_width, resistance)
+                           for corner in self.spec.corners}
+                corner_name, shortfall = worst({name: -result["margin"] for name, result in results.items()})
+                sigma = max(result["sigma"] for result in results.values())
+                area = (anode_width + input_width) * length_n + (2 + share) * load_width * length_p
+                if shortfall <= 0 and sigma <= comparator_targets["offset_sigma"]:
+                    choices.append((area, input_width, load_width, anode_width, resistor, corner_name, results))
+        if not choices:
+            raise RumpaError("no comparator size in the design targets meets the offset target and the sensing margin")
+        area, input_width, load_width, anode_width, resistor, corner_name, results = min(choices, key=lambda item: item[0])
+        self.report["worst_corner"]["comparator"] = corner_name
+        self.report["comparator_widths"] = {"cathode_input": float(input_width), "load": float(load_width)}
+        self.report["comparator"] = {name: {key: float(value) for key, value in result.items()}
+                                     for name, result in results.items()}
+        model_n, model_p = comparator_targets["input_model"], comparator_targets["load_model"]
+        switch = comparator_targets["switch"]
+        return {
+            "anode_input": {"model": model_n, "w": anode_width, "l": length_n, "corner": corner_name},
+            "cathode_input": {"model": model_n, "w": float(input_width), "l": length_n, "corner": corner_name},
+            "load": {"model": model_p, "w": float(load_width), "l": length_p, "corner": corner_name},
+            "hysteresis_load": {"model": model_p, "w": max(0.42, snap(share * load_width)), "l": length_p,
+                                "corner": corner_name},
+            "hysteresis_switch": dict(switch),
+            "bias": {"model": "res_xhigh_po", "w": comparator_targets["resistor_width"], "l": resistor},
+        }
+
+    def size(self):
+        count = stages.stage_count(self.targets["pump"]["storage"], self.spec.vpeak, self.targets["pass"]["peak_drop"])
+        self.report["stages"] = count
+        passing, rw = self.size_pass()
+        comparator_sizes = self.size_comparator(passing["w"], rw)
+        selector = self.targets["selector"]
+        return {
+            "switch_n": {"pass": passing, "selector": dict(selector)},
+            "switch_p": {"pass": dict(self.targets["switch_p"]["pass"])},
+            "comparator": comparator_sizes,
+            "driver": {name: dict(device) for name, device in self.targets["driver"].items()},
+        }
+
+
+def value(item):
+    if isinstance(item, str):
+        return f'"{item}"'
+    if isinstance(item, bool):
+        return "true" if item else "false"
+    if isinstance(item, int):
+        return str(item)
+    return f"{item:.6g}" if abs(item) < 1e-3 else f"{round(item, 6)}"
+
+
+def write_sizes(path, sizes, report, sources):
+    lines = [f"# Generated by rumpa.sizing from {', '.join(sources)}; edit the targets, not this file.",
+             "# Widths are the total over all fingers, in um; corner is the one each device was sized at.", ""]
+    for cell, devices in sizes.items():
+        for name, device in devices.items():
+            lines.append(f"[{cell}.{name}]")
+            lines += [f"{key} = {value(item)}" for key, item in device.items()]
+            lines.append("")
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines))

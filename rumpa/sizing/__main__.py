@@ -1,0 +1,28 @@
+import argparse
+import tempfile
+
+from rumpa.errors import command
+from rumpa.sizing import Sizer, read_spec, read_targets, write_sizes
+
+
+@command
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python -m rumpa.sizing", description="Size the active-diode cell.")
+    parser.add_argument("--spec", default="signoff/active_diode.limits.toml")
+    parser.add_argument("--targets", default="design/targets.toml")
+    parser.add_argument("--tables", default="build/tables")
+    parser.add_argument("--out", default="design/sizes.toml")
+    options = parser.parse_args(arguments)
+
+    spec = read_spec(options.spec)
+    targets = read_targets(options.targets)
+    with tempfile.TemporaryDirectory() as work:
+        sizer = Sizer(spec, targets, options.tables, work)
+        sizes = sizer.size()
+    write_sizes(options.out, sizes, sizer.report, [options.spec, options.targets, options.tables])
+    print(f"wrote {options.out}: {sizer.report['stages']} stages, switches of {sizer.report['switch_resistance']} ohm, "
+          f"worst corners {sizer.report['worst_corner']}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,84 @@
+import argparse
+import os
+import subprocess
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from rumpa import sizes as sizes_module
+from rumpa.errors import RumpaError, command
+from rumpa.gmid.sweep import model_library
+from rumpa.measure.bench import read_log
+from rumpa.measure.figures import conduction, power
+from rumpa.sizing import Sizer, read_spec, read_targets
+from rumpa.sizing.predict import predict
+
+FACTOR = 1.4
+ROOT = Path(__file__).resolve().parents[2]
+
+
+def simulate(bench, folder, spec, cells):
+    """Run one of the cell's benches at tt and the drop row's point on the committed schematics."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+    typical = next(corner for corner in spec.corners if corner.table == "tt")
+    lines = [f"* {bench} bench for the prediction check", f".lib {model_library('sky130A')} tt", f".temp {typical.temp}",
+             f".param vdd={spec.storage} vpeak={spec.vpeak}"]
+    lines += [f".include {Path(cells) / name}.spice" for name in ("switch_n", "active_diode")]
+    lines += [f".include {ROOT / 'benches' / bench}.sp", ".end", ""]
+    (folder / "run.sp").write_text("\n".join(lines))
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=1800,
+                          env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise RumpaError(f"{folder}: ngspice failed on the {bench} bench; see run.log")
+    measure = {"conduction": conduction, "power": power}[bench]
+    return measure(folder, read_log(folder / "run.log"))
+
+
+def compare(name, predicted, simulated, unit):
+    ratio = max(predicted / simulated, simulated / predicted) if predicted > 0 and simulated > 0 else float("inf")
+    verdict = "within" if ratio <= FACTOR else "outside"
+    print(f"{name}: predicted {predicted:.4g} {unit}, ngspice {simulated:.4g} {unit}, factor {ratio:.3f}, "
+          f"{verdict} {FACTOR}")
+    return ratio <= FACTOR
+
+
+@command
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python -m rumpa.sizing.check",
+                                     description="Compare the sizer's predictions with ngspice on the schematic.")
+    parser.add_argument("--spec", default="signoff/active_diode.limits.toml")
+    parser.add_argument("--targets", default="design/targets.toml")
+    parser.add_argument("--tables", default="build/tables")
+    parser.add_argument("--sizes", default="design/sizes.toml")
+    parser.add_argument("--cells", default="cells")
+    parser.add_argument("--work", default="build/prediction")
+    options = parser.parse_args(arguments)
+
+    spec = read_spec(options.spec)
+    targets = read_targets(options.targets)
+    sizes = sizes_module.load(options.sizes)
+    with tempfile.TemporaryDirectory() as work:
+        predicted = predict(Sizer(spec, targets, options.tables, work), sizes)
+
+    work = Path(options.work).resolve()
+    cells = Path(options.cells).resolve()
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        drop_run = pool.submit(simulate, "conduction", work / "conduction", spec, cells)
+        power_run = pool.submit(simulate, "power", work / "power", spec, cells)
+        simulated_drop = drop_run.result()["drop_mv"]
+        simulated_power = power_run.result()["active_uw"]
+
+    print(f"operating point: {spec.vpeak} V peak, {spec.storage} V storage, tt; {predicted.stages} stages, "
+          f"output resistance {predicted.output_resistance / 1000:.2f} kohm, current {predicted.current * 1e6:.3f} uA")
+    passed = compare("forward drop", 1000 * predicted.drop, simulated_drop, "mV")
+    passed &= compare("active power", 1e6 * predicted.power, simulated_power, "uW")
+    if not passed:
+        print("prediction check failed")
+        raise SystemExit(1)
+    print("prediction check passed")
+
+
+if __name__ == "__main__":
+    main()

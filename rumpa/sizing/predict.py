@@ -1,0 +1,62 @@
+import math
+from dataclasses import dataclass
+
+from rumpa.equations import stages
+from rumpa.errors import RumpaError
+from rumpa.sizing import ON_VOLTAGE, resistor_ohms
+
+
+@dataclass(frozen=True)
+class Prediction:
+    stages: int
+    output_resistance: float
+    current: float
+    drop: float
+    power: float
+    bias: float
+    gate_charge: float
+
+
+def predict(sizer, sizes):
+    """Forward drop and active power of the sized cell at the drop row's point and tt.
+
+    The current comes from equation (1) with the ladder's output resistance at zero drop, and each
+    switch's drop enters that equation in turn, until the two agree."""
+    spec, targets = sizer.spec, sizer.targets
+    typical = next(corner for corner in spec.corners if corner.table == "tt")
+    passing = sizes["switch_n"]["pass"]
+    count = stages.stage_count(targets["pump"]["storage"], spec.vpeak, targets["pass"]["peak_drop"])
+
+    # output resistance of the ideal ladder
+    ideal = sizer.solve(1.0)
+    resistance = stages.output_resistance(count, spec.vpeak, spec.storage, ideal.current)
+
+    # pulse shape of a ladder whose switches all have the pass device's resistance
+    on_resistance = sizer.resistance_width(typical) / passing["w"]
+    shaped = sizer.solve(on_resistance)
+    moment_ratio = shaped.moment / shaped.current
+
+    # drop and current, each from the other
+    drop = 0.0
+    for _ in range(50):
+        current = stages.output_current(count, spec.vpeak, drop, spec.storage, resistance)
+        if current <= 0:
+            raise RumpaError(f"equation (1) gives no current at a drop of {drop * 1000:.2f} mV")
+        updated = on_resistance * moment_ratio * current
+        if abs(updated - drop) < 1e-7:
+            break
+        drop = updated
+    else:
+        raise RumpaError("the drop and the current of equation (1) did not agree after 50 steps")
+
+    # power into VDDC: the bias branch always, the mirror while the switch conducts, and the gate charge
+    comparator_sizes = sizes["comparator"]
+    supply = spec.storage
+    resistor = comparator_sizes["bias"]
+    bias = sizer.bias_current(typical, supply, comparator_sizes["load"]["w"], comparator_sizes["anode_input"]["w"],
+                              resistor_ohms(resistor["l"], resistor["w"]))
+    gate = sizer.table(passing["model"], typical).at("cgg_w", passing["l"], supply, ON_VOLTAGE) * passing["w"]
+    frequency = targets["pump"]["frequency"]
+    power = supply * bias * (1 + shaped.duty) + gate * supply * supply * frequency
+    return Prediction(count, resistance, current, drop, power, bias, gate * supply)
+

@@ -24,8 +24,10 @@ matplotlib as well (`.venv/bin/pip install matplotlib`, then `python -m rumpa.gm
 | Target | What it does |
 |---|---|
 | `make tables` | builds the gm/ID tables of the four devices at tt, ss and ff into `build/tables/` |
-| `make cells` | rewrites the committed schematics in `cells/` from `design/sizes.toml` |
-| `make netlists` | writes the schematics to `build/cells/`, where the sign-off `rebuilt` check compares them with `cells/` |
+| `make sizes` | sizes the active diode from the specification, `design/targets.toml` and the tables into `build/sizes.toml` |
+| `make netlists` | writes the schematics from those sizes to `build/cells/`; the sign-off `rebuilt` check holds `design/sizes.toml` and `cells/` to them |
+| `make design` | rewrites the committed `design/sizes.toml` and `cells/` after a change of targets, tables or templates |
+| `make check-prediction` | compares the sizer's predicted drop and power with ngspice on the committed schematic |
 | `make layouts` | draws the layouts into `build/gds/` |
 | `make unit` | the unit tests alone |
 
