@@ -3,7 +3,7 @@ export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
 BLOCKS := active_diode
 
-.PHONY: all venv tables sizes design netlists layouts check-prediction signoff test unit clean
+.PHONY: all venv tables sizes design netlists layouts lef views check-prediction check-layout-rules signoff test unit clean
 
 all: signoff
 
@@ -36,16 +36,31 @@ design: tables
 check-prediction: tables
 	$(PYTHON) -m rumpa.sizing.check
 
+check-layout-rules: layouts
+	$(PYTHON) -m rumpa.checks.layout_rules build/gds/active_diode.gds build/gds/switch_p.gds
+
 layouts: venv
 	$(PYTHON) -m rumpa.layout --out build/gds
 
-signoff: tables netlists layouts
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+lef: layouts
+	mkdir -p build/lef
+	cd build/lef && CELL=active_diode GDS=../gds/active_diode.gds \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) ../../views/lef.tcl > magic.log 2>&1
+	test -s build/lef/active_diode.lef
+
+# refresh the committed views after a change of the layout
+views: lef
+	cp build/lef/active_diode.lef views/active_diode.lef
+
+signoff: tables netlists layouts lef
 	for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
 
 unit: tables
 	$(PYTHON) -m pytest -q
 
-test: unit check-prediction signoff
+test: unit check-prediction check-layout-rules signoff
 
 clean:
 	rm -rf build

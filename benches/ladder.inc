@@ -4,7 +4,7 @@
 .param period=10m ron=450 eps=10u c=100u
 
 * Trapezoidal integration rings in the sensed anode current at steps of 20 us and reads the reverse
-* share a third high, so the benches integrate with Gear's method at a print step of 100 us.
+* share a third high, so the benches integrate with Gear's method, at a print step of 150 us.
 .option method=gear
 vstore vst 0 {vdd}
 vsrc in0 ref sin(0 {vpeak} {1/period})

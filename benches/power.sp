@@ -1,8 +1,8 @@
 * power of the active diode in the D4N place of the ladder, with the input running and at zero
 .include benches/ladder.inc
-.param settle=240 window=20
+.param settle=240 window=40
 vddc vddc 0 {vdd}
-.tran 100u {(settle+2*window)*period} uic
+.tran 150u {(settle+2*window)*period} uic
 .meas tran bench_period find par('period') at=1m
 .meas tran bench_settle find par('settle') at=1m
 .meas tran bench_window find par('window') at=1m

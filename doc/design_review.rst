@@ -23,8 +23,8 @@ Findings DR-1 to DR-11
      - high
      - Each pass device is sized for the same drop at its own gate drive, so D4N is about one
        fifteenth of D1N and the comparators sense about 25 mV.
-     - ``active_diode:spec:forward_drop`` and ``active_diode:spec:reverse_charge`` on the cell
-       schematic in the D4N place;
+     - ``active_diode:spec:forward_drop`` and ``active_diode:spec:reverse_charge`` on the cell's
+       extracted netlist in the D4N place, and the ``pass_shrunk`` fault;
        ``tests/test_sizing.py::test_pass_device_meets_its_peak_drop_at_its_worst_corner`` and
        ``test_comparator_meets_the_sensing_margin_and_offset_target``; the other switches' sizing and
        the pump rows stand as ``rumpa:sizer_pump`` and ``pump:spec:reverse_charge``.
@@ -35,7 +35,9 @@ Findings DR-1 to DR-11
      - Offset sigma near 3 mV by Pelgrom sizing of the input pair, and the locked mismatch rows
        for drop and reverse charge.
      - ``active_diode:spec:comparator_offset``, ``forward_drop_mismatch`` and
-       ``reverse_charge_mismatch`` (40 samples each, schematic);
+       ``reverse_charge_mismatch`` (40 samples each, extracted netlist), the
+       ``comparator_swapped_switching`` fault (the ``comparator_swapped`` entry on the reverse charge
+       row is a listed miss, ``active_diode:faults:comparator_swapped``) and
        ``tests/test_sizing.py::test_offset_target_just_under_every_candidate_fails``.
    * - DR-3
      - A rail-side pfet_01v8_lvt idling in reverse leaks 484 nA per 10 um at ff_hot, more than the
@@ -52,16 +54,20 @@ Findings DR-1 to DR-11
        VSTORE shorts the positive column to the storage.
      - high
      - A PMOS switch's deep n-well is its cathode.
-     - The ``switch_p`` schematic and layout (body and deep n-well on K) and ``active_diode:lvs``
-       on ``switch_p``; the layout rule script stands as ``rumpa:layout_rules``.
+     - The ``switch_p`` schematic and layout (body and deep n-well on K), ``active_diode:lvs`` on
+       ``switch_p``, and the layout rule script (``make check-layout-rules``):
+       ``tests/test_layout_rules.py::test_pmos_switch_well_is_one_of_its_terminals`` and
+       ``test_clean_switch_passes``.
    * - DR-5
      - Deep n-wells tied to VSTORE forward-bias the NMOS p-wells at cold start, when the X nodes
        swing by the input peak and the storage is near zero.
      - high
      - Each NMOS deep n-well follows the higher of anode and cathode through a two-PMOS max
        selector, and the cold-start bench reports the largest well forward bias.
-     - The ``switch_n`` schematic and layout with its selector and ``active_diode:lvs`` on
-       ``switch_n``; the well-bias figure stands as ``pump:spec:cold_start``.
+     - The ``switch_n`` schematic and layout with its selector, ``active_diode:lvs`` on ``switch_n``
+       and ``active_diode``, and the layout rule script:
+       ``tests/test_layout_rules.py::test_nmos_switch_well_needs_the_two_pmos_selector``; the
+       cold-start bench's well-bias figure stands as ``pump:spec:cold_start``.
    * - DR-6
      - A diode-stack clamp cannot sink the pump's output at 400 mV yet draw its share at 1.5 V, and
        a clamp current outside VDDC was seen by no row.

@@ -20,6 +20,15 @@ def pdk_root():
     return Path(root)
 
 
+def kit_file(relative, what, kit="sky130A"):
+    """The text of a file of the kit's combined ngspice library."""
+    path = pdk_root() / kit / "libs.tech" / "combined" / relative
+    try:
+        return path, path.read_text()
+    except FileNotFoundError:
+        raise RumpaError(f"{path}: the kit's {what} are missing") from None
+
+
 def load(path):
     """The device sizes of design/sizes.toml, each entry checked for its model, width, length and fingers."""
     path = Path(path)

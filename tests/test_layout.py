@@ -6,13 +6,15 @@ import gdstk
 import klayout.db as kdb
 import pytest
 
+from rumpa import sizes
 from rumpa.errors import RumpaError
-from rumpa.layout import cells, rules
+from rumpa.layout import cells, comparator, driver, rules
 from rumpa.layout.__main__ import main
-from rumpa.layout.primitives import Box, Figure, dnw_switch, mos, nm, pin, ring, tap, via_stack, wire
+from rumpa.layout.primitives import Box, Figure, dnw_switch, fingers, mos, nm, pin, resistor, ring, tap, via_stack, wire
 
 CASES = Path(__file__).parent / "cases"
-SMALL = CASES / "sizes_small.toml"
+LAYOUT = CASES / "sizes_layout.toml"
+PORTS = {"A", "K", "VDDC", "VSS", "PH", "INH"}
 
 
 def region(figure, *layers):
@@ -37,11 +39,36 @@ def one_ring(figure, layer):
 
 
 def small_table():
-    return {
-        "switch_n": {"pass": {"model": "nfet_01v8_lvt", "w": 1.0, "l": 0.35, "fingers": 1},
-                     "selector": {"model": "pfet_01v8", "w": 0.42, "l": 0.35}},
-        "switch_p": {"pass": {"model": "pfet_01v8", "w": 4.0, "l": 0.35, "fingers": 2}},
-    }
+    return sizes.load(LAYOUT)
+
+
+def centroid(boxes):
+    area = sum(box.width * box.height for box in boxes)
+    return (sum((box.x0 + box.x1) / 2 * box.width * box.height for box in boxes) / area,
+            sum((box.y0 + box.y1) / 2 * box.width * box.height for box in boxes) / area)
+
+
+def one_body(boxes, width):
+    """The centre line's length and the bends of a resistor body `width` nm wide, which must be one piece.
+
+    A body of one width with square corners has a centre line of its area over its width, and each
+    bend adds two corners to the four of a straight bar."""
+    body = kdb.Region()
+    for box in boxes:
+        body.insert(kdb.Box(box.x0, box.y0, box.x1, box.y1))
+    body.merge()
+    assert body.count() == 1
+    (outline,) = body.each()
+    assert outline.holes() == 0
+    assert {min(box.width, box.height) for box in boxes} == {width}
+    return body.area() / width, (outline.num_points() - 4) // 2
+
+
+def rows_of(boxes):
+    rows = {}
+    for box in boxes:
+        rows.setdefault(box.y0, []).append(box)
+    return rows
 
 
 # primitives
@@ -177,9 +204,9 @@ def test_dnw_switch_p_is_one_well():
 # cells
 
 def test_cells_build_from_a_sizes_file(tmp_path):
-    paths = cells.build(SMALL, tmp_path)
-    assert [path.name for path in paths] == ["switch_n.gds", "switch_p.gds"]
-    for path in paths:
+    paths = cells.build(LAYOUT, tmp_path)
+    assert [path.name for path in paths] == ["switch_n.gds", "switch_p.gds", "active_diode.gds"]
+    for path in paths[:2]:
         library = gdstk.read_gds(path)
         (top,) = library.top_level()
         assert top.name == path.stem
@@ -193,7 +220,7 @@ def test_cells_build_from_a_sizes_file(tmp_path):
 def test_cells_are_on_the_grid():
     for draw in cells.CELLS.values():
         figure = draw(small_table())
-        assert all(value % 5 == 0 for _, box in figure.shapes for value in (box.x0, box.y0, box.x1, box.y1))
+        assert all(value % 5 == 0 for _, box in figure.flat() for value in (box.x0, box.y0, box.x1, box.y1))
 
 
 def test_switch_n_gates_follow_the_sizes():
@@ -215,7 +242,7 @@ def test_tie_pad_stays_within_a_one_column_strap():
 
 # a single finger's source strap is one contact column wide, and the pin run beside it once made a notch
 @pytest.mark.parametrize("w", [1.52, 3.0, 4.56])
-@pytest.mark.parametrize("name", sorted(cells.CELLS))
+@pytest.mark.parametrize("name", ["switch_n", "switch_p"])
 def test_single_finger_switches_keep_met1_spacing(name, w):
     table = small_table()
     table["switch_n"]["pass"].update(w=w, fingers=1)
@@ -232,6 +259,157 @@ def test_a_device_that_is_not_a_mos_is_refused():
         cells.switch_p(table)
 
 
+# comparator, driver and the active diode
+
+@pytest.mark.parametrize("widths, unit", [((33000, 30000), 3000), ((22000, 20000), 2000), ((44000, 40000), 4000)])
+def test_pair_unit_divides_both_widths(widths, unit):
+    assert comparator.unit(widths, nm(3.0), nm(1.5)) == unit
+
+
+def test_pair_unit_refuses_widths_without_a_common_finger():
+    with pytest.raises(RumpaError):
+        comparator.unit((33005, 30000), nm(3.0), nm(1.5))
+
+
+@pytest.mark.parametrize("anode, cathode, rows", [(11, 10, 3), (22, 20, 6), (6, 5, 1), (12, 10, 2)])
+def test_interleave_shares_one_centroid(anode, cathode, rows):
+    grid = comparator.interleave(anode, cathode, rows)
+    spots = {kind: [(row, column) for row, kinds in enumerate(grid) for column, each in enumerate(kinds)
+                    if each == kind] for kind in "ac"}
+    assert (len(spots["a"]), len(spots["c"])) == (anode, cathode)
+    middles = [tuple(sum(spot[axis] for spot in spots[kind]) / len(spots[kind]) for axis in (0, 1)) for kind in "ac"]
+    assert middles[0] == pytest.approx(middles[1])
+
+
+def test_input_pair_units_interleave_about_a_common_centre():
+    table = small_table()
+    figure = comparator.comparator(table)
+    anode, cathode = figure.terminals("anode"), figure.terminals("cathode")
+    unit = nm(2.0)
+    assert len(anode) * unit == nm(table["comparator"]["anode_input"]["w"])
+    assert len(cathode) * unit == nm(table["comparator"]["cathode_input"]["w"])
+    assert {box.height for box in anode + cathode} == {unit}
+    (ax, ay), (cx, cy) = centroid(anode), centroid(cathode)
+    assert abs(ax - cx) <= rules.GRID * 1000 and abs(ay - cy) <= rules.GRID * 1000
+    for row in rows_of(anode + cathode).values():
+        kinds = ["a" if box in anode else "c" for box in sorted(row, key=lambda box: box.x0)]
+        assert all(first != second for first, second in zip(kinds, kinds[1:]))
+
+
+def test_input_pair_rows_end_in_dummies():
+    figure = comparator.comparator(small_table())
+    units = figure.terminals("anode") + figure.terminals("cathode")
+    diffusion = region(figure, "diff")
+    for y, row in rows_of(units).items():
+        beside = sorted((box for box in figure.terminals("dummy") if box.y0 < y < box.y1), key=lambda box: box.x0)
+        assert len(beside) == 2
+        assert beside[0].x1 < min(box.x0 for box in row) and beside[1].x0 > max(box.x1 for box in row)
+        for box in beside:
+            assert (diffusion & kdb.Region(kdb.Box(box.x0, box.y0, box.x1, box.y1))).is_empty()
+
+
+def test_loads_share_a_centroid():
+    figure = comparator.comparator(small_table())
+    assert centroid(figure.terminals("load")) == pytest.approx(centroid(figure.terminals("mirror")), abs=5)
+
+
+@pytest.mark.parametrize("length", [500.0, 1955.0, 3000.0])
+def test_bias_resistor_is_one_body_of_the_sized_length(length):
+    table = small_table()
+    table["comparator"]["bias"]["l"] = length
+    figure = comparator.comparator(table)
+    width = nm(table["comparator"]["bias"]["w"])
+    centre, bends = one_body(figure.terminals("bias.body"), width)
+    assert bends > 0
+    assert abs(centre - nm(length)) <= 2 * width * bends
+    assert centre - bends * width / 2 == nm(length)
+
+
+@pytest.mark.parametrize("length", [nm(20.0), nm(20.01), nm(20.04)])
+def test_resistor_is_one_bent_body_between_two_heads(length):
+    width = nm(0.35)
+    figure = resistor(length, width, 4)
+    centre, bends = one_body(figure.terminals("body"), width)
+    assert bends == 6
+    assert centre - bends * width / 2 == length
+    poly = region(figure, "poly")
+    assert poly.count() == 1
+    assert (region(figure, "polyres") - poly).is_empty()
+    assert poly.space_check(nm(rules.RES_SPACE)).is_empty() and poly.width_check(width).is_empty()
+    # heads flush with the bends on the left, whatever the grid leaves over
+    (hull,) = poly.each()
+    assert all(point.x == 0 or point.x >= width for point in hull.each_point_hull())
+    slots = region(figure, "licon1")
+    assert slots.count() == 2 and (slots & region(figure, "polyres")).is_empty()
+    assert (slots - region(figure, "li1")).is_empty() and (slots - poly).is_empty()
+    start, end = figure.terminal("start"), figure.terminal("end")
+    assert start.x0 == end.x0 and start.y0 == 0 and end.y1 == as_box(poly.bbox()).y1
+
+
+@pytest.mark.parametrize("length, runs", [(nm(20.0), 3), (nm(20.0), 0), (nm(5.0), 4)])
+def test_resistor_refuses_runs_it_cannot_draw(length, runs):
+    with pytest.raises(RumpaError):
+        resistor(length, nm(0.35), runs)
+
+
+def test_comparator_sits_inside_a_closed_guard_ring():
+    figure = comparator.comparator(small_table())
+    rings = [polygon for polygon in region(figure, "tap").each() if polygon.holes() == 1]
+    assert len(rings) == 1
+    assert as_box(rings[0].bbox()) == figure.terminal("outline")
+    hole = as_box(kdb.Polygon(list(rings[0].each_point_hole(0))).bbox())
+    assert hole.contains(as_box(region(figure, "diff", "poly", "nwell", "urpm").bbox()))
+    assert (kdb.Region(rings[0]) - region(figure, "psdm")).is_empty()
+
+
+def test_driver_gates_follow_the_sizes():
+    table = small_table()
+    figure = driver.driver(table)
+    gates = region(figure, "poly") & region(figure, "diff")
+    found = sorted((gate.bbox().width(), gate.bbox().height()) for gate in gates.each())
+    wanted = []
+    for stage, count in (("sense", 1), ("logic", 3), ("gate", 2)):
+        for kind in ("n", "p"):
+            entry = table["driver"][f"{stage}_{kind}"]
+            wanted += [(nm(entry["l"]), nm(entry["w"]))] * count
+    assert found == sorted(wanted)
+
+
+def test_driver_outputs_leave_on_their_own_met2_tracks():
+    figure = driver.driver(small_table())
+    right = figure.terminal("outline").x1
+    names = ("PH", "G", "ON", "OUT", "INH")
+    for name in names[:-1]:
+        (layer, box), = figure.ports[name]
+        assert layer == "met2" and box.x1 == right
+    tracks = [kdb.Region(kdb.Box(box.x0, box.y0, box.x1, box.y1)) for box in map(figure.terminal, names)]
+    for piece in region(figure, "met2").each():
+        assert sum(not (kdb.Region(piece) & track).is_empty() for track in tracks) <= 1
+    # ON's track between G's and OUT's keeps the fast G off the comparator's output
+    assert sorted(names[:-1], key=lambda name: figure.terminal(name).y0) == ["PH", "G", "ON", "OUT"]
+
+
+def test_active_diode_instances_its_cells_and_labels_its_ports(tmp_path):
+    cells.build(LAYOUT, tmp_path)
+    library = gdstk.read_gds(tmp_path / "active_diode.gds")
+    (top,) = library.top_level()
+    assert top.name == "active_diode"
+    assert {reference.cell.name for reference in top.references} == {"switch_n", "comparator", "driver"}
+    labels = {label.text for label in top.labels}
+    assert labels == PORTS
+    metals = {rules.LAYERS[layer][0] for layer in ("met1", "met2", "met3")}
+    assert all(label.layer in metals for label in top.labels)
+
+
+def test_active_diode_follows_its_sizes():
+    table = small_table()
+    table["comparator"]["anode_input"]["w"] = 33.0
+    table["comparator"]["cathode_input"]["w"] = 30.0
+    figure = cells.active_diode(table)
+    assert len(figure.terminals("comparator.anode")) == 11
+    assert len(figure.terminals("comparator.cathode")) == 10
+
+
 # command
 
 @pytest.mark.parametrize("case, says", [
@@ -243,18 +421,18 @@ def test_a_device_that_is_not_a_mos_is_refused():
 def test_command_refuses_bad_sizes(case, says, tmp_path, capsys):
     with pytest.raises(SystemExit) as stop:
         main(["--sizes", str(CASES / case), "--out", str(tmp_path)])
-    assert stop.value.code != 0
+    assert stop.value.code == 2
     error = capsys.readouterr().err
     assert error.count("\n") == 1 and says in error
 
 
 def test_command_writes_the_cells(tmp_path, capsys):
-    main(["--sizes", str(SMALL), "--out", str(tmp_path)])
-    assert sorted(path.name for path in tmp_path.iterdir()) == ["switch_n.gds", "switch_p.gds"]
+    main(["--sizes", str(LAYOUT), "--out", str(tmp_path)])
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["active_diode.gds", "switch_n.gds", "switch_p.gds"]
 
 
 def test_module_runs_as_a_command(tmp_path):
     result = subprocess.run([sys.executable, "-m", "rumpa.layout", "--sizes", str(tmp_path / "missing.toml")],
                             capture_output=True, text=True)
-    assert result.returncode != 0
+    assert result.returncode == 2
     assert result.stderr.startswith("rumpa: error:") and result.stderr.count("\n") == 1

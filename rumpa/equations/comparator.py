@@ -3,7 +3,7 @@ import re
 from functools import cache
 
 from rumpa.errors import RumpaError
-from rumpa.sizes import pdk_root
+from rumpa.sizes import kit_file
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -14,13 +14,9 @@ def thermal_voltage(celsius):
 
 
 @cache
-def pelgrom_coefficients(kit="sky130A"):
+def pelgrom_coefficients():
     """Threshold mismatch coefficient of each device, V um, as the kit's mismatch models give it."""
-    path = pdk_root() / kit / "libs.tech" / "combined" / "continuous" / "models_global.spice"
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise RumpaError(f"{path}: the kit's mismatch parameters are missing") from None
+    path, text = kit_file("continuous/models_global.spice", "mismatch parameters")
     found = dict(re.findall(r"sw_mm_vth0_sky130_fd_pr__(\w+)\s*=\s*([-+0-9.eE]+)", text))
     if not found:
         raise RumpaError(f"{path}: no threshold mismatch parameters")

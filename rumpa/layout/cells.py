@@ -5,68 +5,18 @@ import gdstk
 from rumpa import sizes
 from rumpa.errors import RumpaError
 from rumpa.layout import rules
+from rumpa.layout.comparator import comparator
+from rumpa.layout.driver import driver
 from rumpa.layout.primitives import Box, Figure, bound, dnw_switch, mos, nm, pin, via_stack, wire
+from rumpa.layout.routing import PIN_LENGTH, RISER, TRACK, edge_pin, ground_pin, join, tie, via
+from rumpa.layout.table import device
 
-MOS_MODELS = {
-    "nfet_01v8": ("n", "01v8"),
-    "nfet_01v8_lvt": ("n", "lvt"),
-    "pfet_01v8": ("p", "01v8"),
-    "pfet_01v8_lvt": ("p", "lvt"),
-}
+# the routing channel between the comparator and the switch and driver, one riser a net
+CHANNEL_NETS = ("A", "K", "G", "ON", "OUT", "VDDC")
+RISER_PITCH = nm(0.6)
+CHANNEL_MARGIN = nm(0.6)
 
-PIN_LENGTH = nm(0.5)
-
-
-def device(table, cell, name):
-    """The mos arguments of one device of the sizes table."""
-    entry = table.get(cell, {}).get(name)
-    if entry is None:
-        raise RumpaError(f"the sizes hold no [{cell}.{name}]")
-    if entry["model"] not in MOS_MODELS:
-        raise RumpaError(f"{cell}.{name}: {entry['model']} is not a MOS model")
-    kind, flavour = MOS_MODELS[entry["model"]]
-    return {"kind": kind, "flavour": flavour, "w": entry["w"], "l": entry["l"], "fingers": entry.get("fingers", 1)}
-
-
-def between(a, b):
-    """The rectangle that joins two boxes across the gap between them, as wide as their overlap."""
-    if a.x0 < b.x1 and b.x0 < a.x1:
-        return Box(max(a.x0, b.x0), min(a.y0, b.y0), min(a.x1, b.x1), max(a.y1, b.y1))
-    if a.y0 < b.y1 and b.y0 < a.y1:
-        return Box(min(a.x0, b.x0), max(a.y0, b.y0), max(a.x1, b.x1), min(a.y1, b.y1))
-    raise ValueError(f"{a} and {b} share no span to join across")
-
-
-def tie(figure, strap, li, x=None):
-    """Joins a met1 strap to the li below or above it through contacts at `x` (default: the strap's middle)."""
-    x = strap.center[0] if x is None else x
-    # A pad wider than its strap leaves a notch under any wire that carries the strap on sideways, so
-    # the pad is a contact column's width, that of the narrowest strap (a single finger's), and grows
-    # along the join to reach its area.
-    half = nm(rules.MCON / 2 + rules.M1_ENCL_MCON)
-    stack = figure.place(via_stack(Box(x - half, li.y0, x + half, li.y1), "li1", "met1", "y"))
-    figure.add("met1", between(stack.terminal("met1"), strap))
-
-
-def edge_pin(figure, layer, wire, outline, name):
-    """Runs a horizontal wire out to the cell's left or right edge and ends it in a pin."""
-    if wire.x0 - outline.x0 < outline.x1 - wire.x1:
-        run = Box(outline.x0, wire.y0, wire.x1, wire.y1)
-        end = Box(outline.x0, wire.y0, outline.x0 + PIN_LENGTH, wire.y1)
-    else:
-        run = Box(wire.x0, wire.y0, outline.x1, wire.y1)
-        end = Box(outline.x1 - PIN_LENGTH, wire.y0, outline.x1, wire.y1)
-    figure.add(layer, run)
-    figure.place(pin(layer, end, name), ports=False)
-
-
-def ground_pin(figure):
-    """The VSS pin on met1 over the middle of the guard ring's bottom side."""
-    li = figure.terminals("guard")[0]
-    x = li.center[0]
-    half = nm(0.5)
-    stack = figure.place(via_stack(Box(x - half, li.y0, x + half, li.y1), "li1", "met1"))
-    figure.place(pin("met1", stack.terminal("met1"), "VSS"), ports=False)
+GUARD_TIE = nm(1.0)
 
 
 def switch_n(table):
@@ -138,12 +88,92 @@ def switch_p(table):
     return figure
 
 
-CELLS = {"switch_n": switch_n, "switch_p": switch_p}
+def channel_order(runs):
+    """The nets from left to right so that no net's run to the left of its riser meets another net's
+    run to the right of its own: a net whose left run lies within a track pitch of another's right run
+    takes the riser further left."""
+    pitch = TRACK + nm(rules.M2_SPACE)
+    before = {name: set() for name in runs}
+    for name, (lefts, _) in runs.items():
+        for other, (_, rights) in runs.items():
+            if other != name and any(abs(left - right) < pitch for left in lefts for right in rights):
+                before[other].add(name)
+    order = []
+    while len(order) < len(runs):
+        ready = [name for name in runs if name not in order and before[name] <= set(order)]
+        if not ready:
+            raise RumpaError(f"the channel cannot order the nets {', '.join(sorted(set(runs) - set(order)))}")
+        order.append(ready[0])
+    return order
+
+
+def active_diode(table):
+    """The sensed switch: switch_n, mirrored so that its pins face the comparator, with the driver above
+    it, the comparator on the right, and a channel of met1 risers between. Pins A, K, VDDC, VSS, PH
+    and INH on the left edge."""
+    figure = Figure()
+    sensor = figure.instance(comparator(table), "comparator")
+    edge = sensor.terminal("outline")
+    right = edge.x0 - 2 * CHANNEL_MARGIN - (len(CHANNEL_NETS) - 1) * RISER_PITCH
+
+    # switch at the bottom, driver above it and clear of the switch's deep n-well
+    switch = switch_n(table)
+    outline = switch.mirrored().terminal("outline")
+    switch = figure.instance(switch, "switch_n", right - outline.x1, edge.y0 - outline.y0, mirrored=True)
+    pins = {text: box for _, text, box in switch.labels}
+    gate_driver = driver(table)
+    box = gate_driver.terminal("outline")
+    above = max(switch.terminal("dnwell").y1 + nm(rules.NWELL_TO_DNWELL) - gate_driver.bbox("nwell").y0,
+                switch.terminal("outline").y1 + nm(rules.DIFF_SPACE) - box.y0)
+    gate_driver = figure.instance(gate_driver, "driver", right - box.x1, above)
+
+    # channel: each net from its port on the left to its entry on the comparator, G back to the switch
+    starts = {name: via(figure, *pins[name].center, "met1", "met2").terminal("met2").center for name in ("A", "G")}
+    rail = gate_driver.terminal("VDDC")
+    lift = via(figure, rail.x1 - TRACK, rail.center[1], "met1", "met2").terminal("met2")
+    sources = {"A": starts["A"], "K": pins["K"].center, "PH": gate_driver.terminal("PH").center,
+               "ON": gate_driver.terminal("ON").center, "OUT": gate_driver.terminal("OUT").center,
+               "VDDC": lift.center, "G": gate_driver.terminal("G").center}
+    entries = {"A": "INA", "K": "INK", "ON": "HYS", "OUT": "OUT", "VDDC": "VDDC"}
+    ends = {name: (sensor.terminal(entry).x0 + TRACK, sensor.terminal(entry).center[1])
+            for name, entry in entries.items()}
+    ends["G"] = starts["G"]
+    runs = {name: ([sources[name][1]], [ends[name][1]]) if name in entries else ([sources[name][1], ends[name][1]], [])
+            for name in CHANNEL_NETS}
+    for index, name in enumerate(channel_order(runs)):
+        join(figure, sources[name], ends[name], right + CHANNEL_MARGIN + index * RISER_PITCH)
+
+    # VSS: the driver's rail down to the switch's guard ring, and that ring to the comparator's
+    ring = switch.terminals("guard")
+    rail = gate_driver.terminal("VSS")
+    x = (max(ring[1].x0, rail.x0) + min(ring[1].x1, rail.x1)) // 2
+    stack = figure.place(via_stack(Box(x - GUARD_TIE // 2, ring[1].y0, x + GUARD_TIE // 2, ring[1].y1), "li1", "met1"))
+    figure.add("met1", Box(x - RISER // 2, stack.terminal("met1").y0, x + RISER // 2, rail.y1))
+    # a tie's width in from the corners, where the li rings turn
+    low = sensor.terminals("guard")[0]
+    ties = [figure.place(via_stack(Box(x, low.y0, x + GUARD_TIE, low.y1), "li1", "met1")).terminal("met1")
+            for x in (ring[0].x1 - 2 * GUARD_TIE, low.x0 + GUARD_TIE)]
+    figure.add("met1", bound(ties))
+
+    # pins on the left edge: the driver's INH and rails as they run, A, K and PH on met3 over the column
+    left = min(switch.terminal("outline").x0, gate_driver.terminal("outline").x0)
+    for name, layer in (("INH", "met2"), ("VDDC", "met1"), ("VSS", "met1")):
+        run = gate_driver.terminal(name)
+        figure.add(layer, Box(left, run.y0, run.x1, run.y1))
+        figure.place(pin(layer, Box(left, run.y0, left + PIN_LENGTH, run.y1), name), ports=False)
+    for name in ("A", "K", "PH"):
+        top = via(figure, *sources[name], "met2", "met3", "x").terminal("met3")
+        figure.add("met3", Box(left, top.y0, top.x1, top.y1))
+        figure.place(pin("met3", Box(left, top.y0, left + PIN_LENGTH, top.y1), name), ports=False)
+    return figure
+
+
+CELLS = {"switch_n": switch_n, "switch_p": switch_p, "active_diode": active_diode}
 
 
 def write(figure, name, folder):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(figure.cell(name))
+    library.add(*figure.cells(name))
     path = Path(folder, f"{name}.gds")
     path.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(path)

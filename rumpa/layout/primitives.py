@@ -92,12 +92,14 @@ def grown_to_area(box, area, vertical=True):
 
 
 class Figure:
-    """Rectangles by layer, named terminals and pin labels, placed into one another and written as one cell."""
+    """Rectangles by layer, named terminals, pin labels and instances of other cells, placed into one
+    another and written as one cell."""
 
     def __init__(self):
         self.shapes = []
         self.ports = {}
         self.labels = []
+        self.instances = []
 
     def add(self, layer, box):
         if layer not in rules.LAYERS:
@@ -118,21 +120,36 @@ class Figure:
     def terminals(self, name):
         return [box for _, box in self.ports[name]]
 
+    def flat(self):
+        """Every shape, those of the instances included, where it lies in this figure."""
+        shapes = list(self.shapes)
+        for _, figure, dx, dy, mirrored in self.instances:
+            shapes.extend((layer, (box.mirrored() if mirrored else box).moved(dx, dy)) for layer, box in figure.flat())
+        return shapes
+
     def boxes(self, *layers):
-        return [box for layer, box in self.shapes if layer in layers]
+        return [box for layer, box in self.flat() if layer in layers]
 
     def bbox(self, *layers):
-        return bound(box for layer, box in self.shapes if not layers or layer in layers)
+        return bound(box for layer, box in self.flat() if not layers or layer in layers)
 
-    def transformed(self, change):
+    def copied(self, change):
+        """The shapes, ports and labels, each box changed; instances are left out."""
         result = Figure()
         result.shapes = [(layer, change(box)) for layer, box in self.shapes]
         result.ports = {name: [(layer, change(box)) for layer, box in entries] for name, entries in self.ports.items()}
         result.labels = [(layer, text, change(box)) for layer, text, box in self.labels]
         return result
 
+    def transformed(self, change):
+        if self.instances:
+            raise ValueError("a figure with instances moves but does not turn")
+        return self.copied(change)
+
     def moved(self, dx, dy):
-        return self.transformed(lambda box: box.moved(dx, dy))
+        result = self.copied(lambda box: box.moved(dx, dy))
+        result.instances = [(cell, figure, x + dx, y + dy, mirrored) for cell, figure, x, y, mirrored in self.instances]
+        return result
 
     def mirrored(self):
         """Mirrored about the y axis."""
@@ -147,9 +164,21 @@ class Figure:
         moved = other.moved(dx, dy)
         self.shapes.extend(moved.shapes)
         self.labels.extend(moved.labels)
+        self.instances.extend(moved.instances)
         if ports:
             for port, entries in moved.ports.items():
                 self.ports.setdefault(f"{name}.{port}" if name else port, []).extend(entries)
+        return moved
+
+    def instance(self, other, cell, dx=0, dy=0, mirrored=False):
+        """Places another figure as an instance of the cell `cell`, mirrored about the y axis if asked;
+        its ports come along under `cell.port`."""
+        if any(name == cell and figure is not other for name, figure, *_ in self.instances):
+            raise ValueError(f"two different figures are both called {cell}")
+        self.instances.append((cell, other, dx, dy, mirrored))
+        moved = (other.mirrored() if mirrored else other).moved(dx, dy)
+        for port, entries in moved.ports.items():
+            self.ports.setdefault(f"{cell}.{port}", []).extend(entries)
         return moved
 
     def cell(self, name):
@@ -164,6 +193,17 @@ class Figure:
             for texttype in (rules.LABEL_PURPOSE, rules.PIN_PURPOSE):
                 cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=number, texttype=texttype))
         return cell
+
+    def cells(self, name):
+        """This figure's cell and, below it, one cell for each figure that it instances."""
+        top = self.cell(name)
+        below = {}
+        for cell, figure, dx, dy, mirrored in self.instances:
+            if cell not in below:
+                below.update({each.name: each for each in figure.cells(cell)})
+            turn = math.pi if mirrored else 0
+            top.add(gdstk.Reference(below[cell], (dx / 1000, dy / 1000), rotation=turn, x_reflection=mirrored))
+        return [top, *below.values()]
 
 
 def corners(box):
@@ -197,20 +237,11 @@ def mos(kind, flavour, w, l, fingers=1, gate_contacts="top", diffusion_contacts=
     gate contacts), drain (met1 strap beyond the gate contacts), diffusion. Origin at the lower left
     corner of the diffusion. Wells are the caller's.
     """
-    if kind not in ("n", "p"):
-        raise RumpaError(f"mos type must be n or p, not {kind!r}")
-    if flavour not in ("01v8", "lvt"):
-        raise RumpaError(f"mos flavour must be 01v8 or lvt, not {flavour!r}")
     if gate_contacts not in ("top", "bottom", "both"):
         raise RumpaError(f"gate contacts must be top, bottom or both, not {gate_contacts!r}")
     if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
         raise RumpaError(f"fingers must be a whole number of at least 1, not {fingers!r}")
-    if l < rules.MIN_LENGTH - 1e-9:
-        raise RumpaError(f"l = {l} um is under the {rules.MIN_LENGTH} um that the layouts allow")
-    if abs(l * 1000 - nm(l)) > 1e-3 or abs(w / fingers * 1000 - nm(w / fingers)) > 1e-3:
-        raise RumpaError(f"l = {l} um or a finger of {w / fingers} um is off the {rules.GRID} um grid")
-    if nm(w / fingers) < nm(rules.GATE_WIDTH):
-        raise RumpaError(f"a finger of {w / fingers} um is under the {rules.GATE_WIDTH} um gate width")
+    check_gate(kind, flavour, w / fingers, l)
     if gate_contacts == "bottom":
         top = mos(kind, flavour, w, l, fingers, "top", diffusion_contacts, dummies)
         return top.flipped().moved(0, nm(w / fingers))
@@ -293,6 +324,158 @@ def mos(kind, flavour, w, l, fingers=1, gate_contacts="top", diffusion_contacts=
         figure.add("met1", Box(box.x0, box.y0, box.x1, drain.y1))
     figure.port("source", "met1", figure.add("met1", source))
     figure.port("drain", "met1", figure.add("met1", drain))
+    return figure
+
+
+def check_gate(kind, flavour, finger, length):
+    """Refuses a device type, finger width or gate length (um) that the layouts cannot draw."""
+    if kind not in ("n", "p"):
+        raise RumpaError(f"mos type must be n or p, not {kind!r}")
+    if flavour not in ("01v8", "lvt"):
+        raise RumpaError(f"mos flavour must be 01v8 or lvt, not {flavour!r}")
+    if length < rules.MIN_LENGTH - 1e-9:
+        raise RumpaError(f"l = {length} um is under the {rules.MIN_LENGTH} um that the layouts allow")
+    if abs(length * 1000 - nm(length)) > 1e-3 or abs(finger * 1000 - nm(finger)) > 1e-3:
+        raise RumpaError(f"l = {length} um or a finger of {finger} um is off the {rules.GRID} um grid")
+    if nm(finger) < nm(rules.GATE_WIDTH):
+        raise RumpaError(f"a finger of {finger} um is under the {rules.GATE_WIDTH} um gate width")
+
+
+def fingers(kind, flavour, w, lengths, heads, column=None):
+    """Gates side by side across one diffusion `w` um wide, every column beside and between them contacted.
+
+    `lengths` are the gates' lengths in um from the left, and `heads` says where each gate's contacts
+    go: "top", "bottom" or None; `column` widens the source and drain columns (um) beyond the least
+    that holds a contact. Ports: columnN (met1 over column N, counted from the left), liN (its
+    li), gateN (li over the contacts of gate N), polyN, diffusion. Origin at the lower left corner of
+    the diffusion. Wells are the caller's.
+    """
+    if not lengths or len(heads) != len(lengths):
+        raise RumpaError("fingers need one head side for each gate length")
+    if any(head not in ("top", "bottom", None) for head in heads):
+        raise RumpaError(f"gate heads are top, bottom or None, not {heads!r}")
+    for length in lengths:
+        check_gate(kind, flavour, w, length)
+    finger = nm(w)
+    licon = nm(rules.LICON)
+    column = max(nm(2 * rules.LICON_TO_GATE + rules.LICON), nm(column or 0))
+    to_gate = down((column - licon) // 2)
+    figure = Figure()
+
+    # diffusion and implants
+    starts, gates = [0], []
+    for length in lengths:
+        gates.append((starts[-1] + column, starts[-1] + column + nm(length)))
+        starts.append(gates[-1][1])
+    diff = figure.add("diff", Box(0, 0, starts[-1] + column, finger))
+    figure.port("diffusion", "diff", diff)
+    figure.add(implant(kind), diff.grown(nm(rules.IMPLANT_ENCL_DIFF)))
+    if flavour == "lvt":
+        figure.add("lvtn", diff.grown(nm(rules.VT_ENCL_GATE)))
+
+    # gates and their contacts
+    head = nm(rules.POLY_LICON_TO_PDIFF)
+    reach = head + licon + nm(rules.POLY_ENCL_LICON_ONE)
+    rows = {"top": finger + head, "bottom": -head - licon}
+    inset = nm(rules.POLY_ENCL_LICON)
+    contacts = {"top": [], "bottom": []}
+    for index, ((x0, x1), side) in enumerate(zip(gates, heads)):
+        bottom = -reach if side == "bottom" else -nm(rules.POLY_ENDCAP)
+        top = finger + reach if side == "top" else finger + nm(rules.POLY_ENDCAP)
+        figure.port(f"poly{index}", "poly", figure.add("poly", Box(x0, bottom, x1, top)))
+        if side is None:
+            continue
+        y = rows[side]
+        cuts = [figure.add("licon1", Box(x0 + inset + offset, y, x0 + inset + offset + licon, y + licon))
+                for offset in cut_array(x1 - x0 - 2 * inset, licon, nm(rules.LICON_SPACE))]
+        contacts[side].extend(cuts)
+        figure.port(f"gate{index}", "li1", figure.add("li1", bound(cuts).grown(nm(rules.LI_ENCL_LICON_ONE), 0)))
+    for cuts in contacts.values():
+        if cuts:
+            figure.add("npc", bound(cuts).grown(nm(rules.NPC_ENCL_LICON)))
+
+    # columns
+    edge = nm(rules.DIFF_ENCL_LICON_ONE)
+    cuts = cut_array(finger - 2 * edge, licon, nm(rules.LICON_SPACE))
+    for index, x in enumerate(starts):
+        cx = x + to_gate
+        for y in cuts:
+            figure.add("licon1", Box(cx, edge + y, cx + licon, edge + y + licon))
+        li = Box(cx, edge + cuts[0], cx + licon, edge + cuts[-1] + licon)
+        li = grown_to_area(li.grown(0, nm(rules.LI_ENCL_LICON_ONE)), rules.LI_AREA)
+        figure.port(f"li{index}", "li1", figure.add("li1", li))
+        mcons = [figure.add("mcon", Box(cx, li.y0 + y, cx + licon, li.y0 + y + licon))
+                 for y in cut_array(li.height, licon, nm(rules.MCON_SPACE))]
+        metal = bound(mcons).grown(nm(rules.M1_ENCL_MCON), nm(rules.M1_ENCL_MCON_ONE))
+        figure.port(f"column{index}", "met1", figure.add("met1", grown_to_area(metal, rules.M1_AREA)))
+    return figure
+
+
+def resistor(length, width, runs):
+    """A high-sheet poly resistor of one body that meanders up in `runs` horizontal runs, an even count,
+    joined by poly bends at alternate ends, so that both contact heads sit on the left.
+
+    `length` is the body's length in nm as extraction counts it: its straight parts and half its width
+    for each corner. `width` is the poly's width in nm. The first and last runs hold their heads within
+    the span of the others, flush with the bends on the left. Ports: start (li over the bottom head),
+    end (li over the top head), body (the marker, a box for each run and bend). Origin at the lower
+    left corner of the poly.
+    """
+    if isinstance(runs, bool) or not isinstance(runs, int) or runs < 2 or runs % 2:
+        raise RumpaError(f"a bent resistor needs an even count of runs, at least 2, not {runs!r}")
+    slot_width = nm(rules.RES_CONTACT_WIDTH)
+    slot_length = nm(rules.RES_CONTACT_LENGTH)
+    cover = nm(rules.POLY_ENCL_LICON_ONE)
+    if width < max(nm(rules.RES_WIDTH), slot_width + 2 * cover):
+        raise RumpaError(f"a resistor of {width / 1000} um holds no contact slot")
+    head = slot_length + cover
+    pitch = width + nm(rules.RES_SPACE)
+
+    # Magic counts a corner square as half a square, near the 0.56 that it conducts as, where the
+    # centre line counts a whole one; the straight runs make up the rest of the length.
+    need = length - (runs - 1) * pitch - 2 * (width - head)
+    span = up(-(-need // runs))
+    surplus = runs * span - need
+    # The grid's leftover lengthens the first and last heads inwards. Magic's check of poly near the
+    # resistor (rpm.3 + rpm.7) widens any sliver of the resistor's outline to 1.27 um, so a head that
+    # stood back from the bends by a few nm would reach the devices beside it.
+    inset = {0: down(surplus // 2), runs - 1: surplus - down(surplus // 2)}
+    if span < head + max(inset.values()):
+        raise RumpaError(f"a resistor of {length / 1000} um is too short for {runs} runs")
+    right = width + span
+    figure = Figure()
+
+    # runs, bends to the next run, and the heads of the first and last
+    heads = []
+    for index in range(runs):
+        y = index * pitch
+        start = width
+        if index in inset:
+            start = inset[index] + head
+            figure.add("poly", Box(0, y, start, y + width))
+            heads.append(Box(start - head, y, start + cover, y + width))
+        pieces = [Box(start, y, right, y + width)]
+        if index < runs - 1:
+            x = right if index % 2 == 0 else 0
+            pieces.append(Box(x, y, x + width, y + pitch + width))
+        for box in pieces:
+            figure.add("poly", box)
+            figure.port("body", "polyres", figure.add("polyres", box))
+
+    # contact slots
+    for box in heads:
+        for offset in cut_array(width - 2 * cover, slot_width, nm(rules.RES_CONTACT_SPACE)):
+            y = box.y0 + cover + offset
+            figure.add("licon1", Box(box.x0 + cover, y, box.x0 + cover + slot_length, y + slot_width))
+        figure.add("li1", box)
+    figure.port("start", "li1", heads[0])
+    figure.port("end", "li1", heads[-1])
+
+    # implants
+    poly = figure.bbox("poly")
+    figure.add("npc", poly.grown(nm(rules.NPC_ENCL_RES)))
+    figure.add("psdm", poly.grown(nm(rules.PSDM_ENCL_RES)))
+    figure.add("urpm", poly.grown(nm(rules.URPM_ENCL_RES)))
     return figure
 
 

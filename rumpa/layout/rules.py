@@ -15,6 +15,8 @@ LAYERS = {
     "met2": (69, 20),
     "via2": (69, 44),
     "met3": (70, 20),
+    "polyres": (66, 13),
+    "urpm": (79, 20),
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "lvtn": (125, 44),
@@ -32,6 +34,9 @@ CUTS = {"li1": "mcon", "met1": "via", "met2": "via2"}
 DNWELL_WIDTH = 3.0  # dnwell.2
 NWELL_OVER_DNWELL_OUT = 0.4  # nwell.5
 NWELL_OVER_DNWELL_IN = 1.03  # nwell.6
+NWELL_TO_NDIFF = 0.34  # difftap.9
+NWELL_TO_DNWELL = 4.5  # nwell.7
+LATCHUP_REACH = 15.0  # LU.2, LU.3: furthest diffusion from a tap of the other type
 
 # diffusion and tap
 GATE_WIDTH = 0.42  # difftap.2
@@ -44,6 +49,8 @@ PTAP_TO_NWELL = 0.13  # difftap.11
 POLY_TO_TAP = 0.055  # poly.5
 GATE_TO_TAP = 0.3  # poly.6
 POLY_ENDCAP = 0.13  # poly.8
+POLY_SPACE = 0.21  # poly.2
+POLY_TO_DIFF = 0.075  # poly.4
 MIN_LENGTH = 0.35  # shortest gate drawn: it holds its own contact (licon.8a)
 
 # licon1
@@ -52,15 +59,30 @@ LICON_SPACE = 0.17  # licon.2
 DIFF_ENCL_LICON = 0.04  # licon.5a
 DIFF_ENCL_LICON_ONE = 0.06  # licon.5c
 TAP_ENCL_LICON_ONE = 0.12  # licon.7
+POLY_ENCL_LICON = 0.05  # licon.8
 POLY_ENCL_LICON_ONE = 0.08  # licon.8a
 LICON_TO_GATE = 0.055  # licon.11
 POLY_LICON_TO_PDIFF = 0.235  # licon.9 with psd.5a
+POLY_LICON_TO_DIFF = 0.19  # licon.14
 NPC_ENCL_LICON = 0.1  # licon.15
+
+# high-sheet poly resistor, whose bends turn at right angles only (x.2)
+RES_WIDTH = 0.35  # poly.1a for p+ poly
+RES_CONTACT_WIDTH = 0.19  # licon.1b
+RES_CONTACT_LENGTH = 2.0  # licon.1c
+RES_CONTACT_SPACE = 0.35  # licon.2b
+RES_SPACE = 0.21  # poly.2 between precision resistors, and between the runs and heads of one
+RES_TO_DIFF = 0.525  # rpm.3 + rpm.6 + nsd.5a
+RES_TO_POLY = 0.48  # poly.9
+PSDM_ENCL_RES = 0.11  # as the kit's generator draws it
+NPC_ENCL_RES = 0.095  # as the kit's generator draws it
+URPM_ENCL_RES = 0.2  # rpm.3
 
 # implants and threshold adjusts
 IMPLANT_SPACE = 0.38  # nsd.2, psd.2
 IMPLANT_ENCL_DIFF = 0.125  # nsd.5a, psd.5a
 VT_ENCL_GATE = 0.18  # lvtn.4b, hvtp.3
+LVT_TO_FET = 0.415  # lvtn.3b
 
 # local interconnect and metals
 LI_WIDTH = 0.17  # li.1

@@ -10,7 +10,7 @@ from rumpa import gmid
 from rumpa.equations import comparator, stages
 from rumpa.errors import RumpaError
 from rumpa.gmid.lookup import load as load_table
-from rumpa.sizes import GRID, pdk_root
+from rumpa.sizes import GRID, kit_file
 
 # the pass device's on-resistance is read at this drain voltage, the lowest of the tables and
 # near the 25 mV that it carries at its peak
@@ -71,6 +71,13 @@ def read_spec(path):
     return Spec(vpeak, storage, limit, tuple(corners))
 
 
+def design_options(parser):
+    """The inputs that every sizing command reads."""
+    parser.add_argument("--spec", default="signoff/active_diode.limits.toml")
+    parser.add_argument("--targets", default="design/targets.toml")
+    parser.add_argument("--tables", default="build/tables")
+
+
 def read_targets(path):
     targets = read_toml(path, "design targets")
     for section in ("pump", "pass", "selector", "comparator", "driver", "switch_p"):
@@ -92,13 +99,9 @@ def snap(value, step=GRID):
     return math.ceil(value / step - 1e-9) * step
 
 
-def sheet_resistance(kit="sky130A"):
+def sheet_resistance():
     """The high-sheet poly resistance per square at the nominal corner, from the kit."""
-    path = pdk_root() / kit / "libs.tech" / "combined" / "continuous" / "parameters_res_nom.spice"
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise RumpaError(f"{path}: the kit's resistor parameters are missing") from None
+    path, text = kit_file("continuous/parameters_res_nom.spice", "resistor parameters")
     match = re.search(r"sw_sky130_fd_pr__res_xhigh_po_rs\s*=\s*\{?\s*([0-9.]+(?:[eE][-+]?[0-9]+)?)", text)
     if not match:
         raise RumpaError(f"{path}: no sheet resistance of res_xhigh_po")

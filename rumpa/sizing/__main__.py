@@ -2,15 +2,13 @@ import argparse
 import tempfile
 
 from rumpa.errors import command
-from rumpa.sizing import Sizer, read_spec, read_targets, write_sizes
+from rumpa.sizing import Sizer, design_options, read_spec, read_targets, write_sizes
 
 
 @command
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python -m rumpa.sizing", description="Size the active-diode cell.")
-    parser.add_argument("--spec", default="signoff/active_diode.limits.toml")
-    parser.add_argument("--targets", default="design/targets.toml")
-    parser.add_argument("--tables", default="build/tables")
+    design_options(parser)
     parser.add_argument("--out", default="design/sizes.toml")
     options = parser.parse_args(arguments)
 

@@ -10,7 +10,7 @@ from rumpa.errors import RumpaError, command
 from rumpa.gmid.sweep import model_library
 from rumpa.measure.bench import read_log
 from rumpa.measure.figures import conduction, power
-from rumpa.sizing import Sizer, read_spec, read_targets
+from rumpa.sizing import Sizer, design_options, read_spec, read_targets
 from rumpa.sizing.predict import predict
 
 FACTOR = 1.4
@@ -48,9 +48,7 @@ def compare(name, predicted, simulated, unit):
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python -m rumpa.sizing.check",
                                      description="Compare the sizer's predictions with ngspice on the schematic.")
-    parser.add_argument("--spec", default="signoff/active_diode.limits.toml")
-    parser.add_argument("--targets", default="design/targets.toml")
-    parser.add_argument("--tables", default="build/tables")
+    design_options(parser)
     parser.add_argument("--sizes", default="design/sizes.toml")
     parser.add_argument("--cells", default="cells")
     parser.add_argument("--work", default="build/prediction")

@@ -15,12 +15,14 @@ xrelease OUT HYS extra VDDC {{ device(s.comparator.hysteresis_switch) }}
 .ends comparator
 
 * Gate driver. G goes high when the comparator reports forward bias and INH is low, so the two
-* phases never conduct together. PH follows G through two inverters.
-.subckt driver OUT INH G PH VDDC VSS
-xsensep on OUT VDDC VDDC {{ device(s.driver.sense_p) }}
-xsensen on OUT VSS VSS {{ device(s.driver.sense_n) }}
-xrestorep off on VDDC VDDC {{ device(s.driver.logic_p) }}
-xrestoren off on VSS VSS {{ device(s.driver.logic_n) }}
+* phases never conduct together. PH follows G through two inverters. ON, the sense inverter's
+* output, closes the comparator's hysteresis loop before the fast edges of G and PH arrive, which
+* the wiring couples back onto the comparator's output.
+.subckt driver OUT INH G PH ON VDDC VSS
+xsensep ON OUT VDDC VDDC {{ device(s.driver.sense_p) }}
+xsensen ON OUT VSS VSS {{ device(s.driver.sense_n) }}
+xrestorep off ON VDDC VDDC {{ device(s.driver.logic_p) }}
+xrestoren off ON VSS VSS {{ device(s.driver.logic_n) }}
 xgatep1 stack off VDDC VDDC {{ device(s.driver.gate_p) }}
 xgatep2 G INH stack VDDC {{ device(s.driver.gate_p) }}
 xgaten1 G off VSS VSS {{ device(s.driver.gate_n) }}
@@ -33,6 +35,6 @@ xphasen2 PH gate_b VSS VSS {{ device(s.driver.logic_n) }}
 
 .subckt active_diode A K VDDC VSS PH INH
 xswitch A K G VSS switch_n
-xcomparator A K PH sense VDDC VSS comparator
-xdriver sense INH G PH VDDC VSS driver
+xcomparator A K on sense VDDC VSS comparator
+xdriver sense INH G PH on VDDC VSS driver
 .ends active_diode

@@ -29,6 +29,9 @@ matplotlib as well (`.venv/bin/pip install matplotlib`, then `python -m rumpa.gm
 | `make design` | rewrites the committed `design/sizes.toml` and `cells/` after a change of targets, tables or templates |
 | `make check-prediction` | compares the sizer's predicted drop and power with ngspice on the committed schematic |
 | `make layouts` | draws the layouts into `build/gds/` |
+| `make check-layout-rules` | runs the project's layout rule script on the drawn cells |
+| `make lef` | has Magic write the LEF abstract of the active diode into `build/lef/` |
+| `make views` | rewrites the committed `views/active_diode.lef` after a change of the layout |
 | `make unit` | the unit tests alone |
 
 ## Tools
