@@ -105,6 +105,18 @@ def test_two_switches_in_one_deep_n_well_fail(cells, tmp_path):
     assert any("holds 2 pass devices, not one" in line for line in report.violations)
 
 
+def test_layout_without_a_deep_n_well_fails(tmp_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("empty")
+    top.shapes(layout.layer(*LAYERS["met1"])).insert(db.Box(0, 0, 1000, 1000))
+    layout.write(str(tmp_path / "empty.gds"))
+
+    report = check(tmp_path / "empty.gds")
+
+    assert any("holds no deep n-well" in line for line in report.violations)
+
+
 def test_missing_and_unreadable_gds_fail(tmp_path, capsys):
     with pytest.raises(RumpaError, match="no such GDS"):
         check(tmp_path / "absent.gds")

@@ -198,8 +198,10 @@ def check(path):
     holes = closed_rings(extraction.regions["substrate_tap"])
     devices = extraction.devices()
 
-    # deep n-wells
+    # deep n-wells; a layout without one has no switch to judge, which is not a pass
     wells = extraction.regions["dnwell"].merged()
+    if wells.is_empty():
+        report.fail("pass device", "the layout holds no deep n-well, so no pass device to check")
     for well in wells.each():
         box = well.bbox()
         if not inside_a_ring(db.Region(well), holes):
