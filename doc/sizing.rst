@@ -155,16 +155,16 @@ schematic, and fails outside a factor of 1.4.
      - Factor
    * - forward drop
      - 19.71 mV
-     - 18.66 mV
-     - 1.056
+     - 18.75 mV
+     - 1.051
    * - active power
      - 0.0416 uW
      - 0.0433 uW
-     - 1.039
+     - 1.040
    * - forward drop, stage-sign fault
      - 45.11 mV
-     - 18.66 mV
-     - 2.417
+     - 18.75 mV
+     - 2.406
 
 With the sign of the drop flipped in equation (1) (``tests/faults/stage_sign.patch``, the
 ``stage_sign`` fault of the sign-off run) the predicted current rises from 8.68 to 19.86 uA, and the
