@@ -1,12 +1,10 @@
 import math
 import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from rumpa import gmid
 from rumpa.errors import RumpaError
 from rumpa.gmid import lookup, sweep
 
@@ -33,35 +31,12 @@ def test_weak_inversion_gm_id_against_the_slope(tables, device, low, high):
     assert middle == pytest.approx(1 / (slope_factor * THERMAL_VOLTAGE), rel=0.15)
 
 
-def operating_point(device, length, vgs, vds, vsb, folder):
-    """ID/W and gm/ID of one device from its own ngspice run, a second simulation beside the table."""
-    sign = 1 if device.startswith("n") else -1
-    model = f"sky130_fd_pr__{device}"
-    name = f"@m.xm.m{model}"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "op.sp").write_text("\n".join([
-        "* operating point beside the table",
-        f".lib {sweep.model_library('sky130A')} tt",
-        ".temp 27",
-        f"vg g 0 {sign * vgs}", f"vd d 0 {sign * vds}", f"vb b 0 {-sign * vsb}",
-        f"xm d g 0 b {model} w={gmid.WIDTH} l={length}",
-        ".control", "op", f"print {name}[id] {name}[gm]", ".endc", ".end", "",
-    ]))
-    done = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
-    values = {}
-    for line in done.stdout.splitlines():
-        if line.startswith(name):
-            key, value = line.split("=")
-            values[key.strip()[len(name):]] = float(value)
-    current = values["[id]"]
-    return current / gmid.WIDTH, values["[gm]"] / current
-
-
 def test_off_grid_lookup_against_an_operating_point(tables, tmp_path):
     table = lookup.load(tables, "nfet_01v8", "tt")
     point = dict(l=0.6, vgs=0.6125, vds=0.9, vsb=0.1)
 
-    density, gm_id = operating_point("nfet_01v8", point["l"], point["vgs"], point["vds"], point["vsb"], tmp_path / "op")
+    density, gm_id = sweep.operating_point("nfet_01v8", "tt", point["l"], point["vgs"], point["vds"], point["vsb"],
+                                          tmp_path / "op")
 
     assert table.at("id_w", **point) == pytest.approx(density, rel=0.02)
     assert table.at("gm_id", **point) == pytest.approx(gm_id, rel=0.02)

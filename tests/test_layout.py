@@ -10,7 +10,7 @@ from rumpa import sizes
 from rumpa.errors import RumpaError
 from rumpa.layout import cells, comparator, driver, rules
 from rumpa.layout.__main__ import main
-from rumpa.layout.primitives import Box, Figure, dnw_switch, fingers, mos, nm, pin, resistor, ring, tap, via_stack, wire
+from rumpa.layout.primitives import Box, Figure, dnw_switch, mos, nm, pin, resistor, ring, tap, via_stack, wire
 
 CASES = Path(__file__).parent / "cases"
 LAYOUT = CASES / "sizes_layout.toml"

@@ -1,11 +1,10 @@
 import math
-import os
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from rumpa import spice
 from rumpa.errors import RumpaError
 
 # nodes of the ladder, from VSS up, and the level of each in eighths of the held storage voltage
@@ -75,18 +74,10 @@ def solve(vpeak, storage, switch, folder, source=250.0, capacitance=100e-6, peri
         raise RumpaError(f"the ladder solve needs a positive peak, storage and switch resistance, "
                          f"not {vpeak}, {storage}, {switch}")
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    (folder / "ladder.sp").write_text(deck(vpeak, storage, switch, source, capacitance, period, settle, window))
-    try:
-        done = subprocess.run(["ngspice", "-b", "ladder.sp"], cwd=folder, capture_output=True, text=True, timeout=600,
-                              env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
-    except FileNotFoundError:
-        raise RumpaError("ngspice is not on PATH") from None
-    (folder / "ladder.log").write_text(done.stdout + done.stderr)
+    spice.run(folder, "ladder", deck(vpeak, storage, switch, source, capacitance, period, settle, window))
     data = folder / "ladder.txt"
-    if done.returncode != 0 or not data.is_file():
-        raise RumpaError(f"{folder}: the ladder solve failed; see ladder.log")
+    if not data.is_file():
+        raise RumpaError(f"{folder}: the ladder solve wrote no waveforms; see ladder.log")
 
     # waveforms over the window
     columns = np.loadtxt(data, skiprows=1)

@@ -1,7 +1,6 @@
 import argparse
 import math
 import os
-import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -9,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pandas
 
-from rumpa import gmid
+from rumpa import gmid, spice
 from rumpa.errors import RumpaError, command
 from rumpa.sizes import pdk_root
 
@@ -66,22 +65,30 @@ def run(device, corner, folder, kit="sky130A", lengths=gmid.LENGTHS, vds=gmid.VD
         vgs_stop=gmid.VGS_STOP, vgs_step=gmid.VGS_STEP, minutes=20):
     """Run one device and corner in its own folder and return its table."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "sweep.sp").write_text(deck(device, corner, kit, lengths, vds, vsb, vgs_stop, vgs_step))
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    environment = {**os.environ, "SPICE_USERINIT_DIR": str(folder)}
-    try:
-        done = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, env=environment, capture_output=True,
-                              text=True, timeout=60 * minutes)
-    except FileNotFoundError:
-        raise RumpaError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise RumpaError(f"{folder}: ngspice did not finish the sweep in {minutes} minutes") from None
-    (folder / "sweep.log").write_text(done.stdout + done.stderr)
-    failed = [line for line in (done.stdout + done.stderr).splitlines() if line.lower().startswith(("error", "fatal"))]
-    if done.returncode != 0 or failed:
-        raise RumpaError(f"{folder}: ngspice failed on {device} at {corner}: {'; '.join(failed[:2]) or done.returncode}")
+    spice.run(folder, "sweep", deck(device, corner, kit, lengths, vds, vsb, vgs_stop, vgs_step), minutes)
     return collect(device, folder, lengths, vds, vsb, vgs_grid(vgs_stop, vgs_step))
+
+
+def operating_point(device, corner, length, vgs, vds, vsb, folder, kit="sky130A"):
+    """ID/W and gm/ID of one device from an ngspice run of its own, with voltages as magnitudes."""
+    sign = 1 if device.startswith("n") else -1
+    name = f"@m.xm.msky130_fd_pr__{device}"
+    output = spice.run(folder, "op", "\n".join([
+        f"* one operating point of {device}",
+        f".lib {model_library(kit)} {corner}",
+        f".temp {gmid.CORNERS[corner]}",
+        f"vg g 0 {sign * vgs}", f"vd d 0 {sign * vds}", f"vb b 0 {-sign * vsb}",
+        f"xm d g 0 b sky130_fd_pr__{device} w={gmid.WIDTH} l={length}",
+        ".control", "op", f"print {name}[id] {name}[gm]", ".endc", ".end", "",
+    ]))
+    values = {}
+    for line in output.splitlines():
+        if line.startswith(name) and "=" in line:
+            key, value = line.split("=")
+            values[key.strip()[len(name):]] = float(value)
+    if set(values) != {"[id]", "[gm]"}:
+        raise RumpaError(f"{folder}: ngspice printed no operating point of {device}; see op.log")
+    return values["[id]"] / gmid.WIDTH, values["[gm]"] / values["[id]"]
 
 
 def collect(device, folder, lengths, vds, vsb, vgs):

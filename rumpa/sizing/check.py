@@ -1,12 +1,11 @@
 import argparse
-import os
-import subprocess
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from rumpa import sizes as sizes_module
-from rumpa.errors import RumpaError, command
+from rumpa import spice
+from rumpa.errors import command
 from rumpa.gmid.sweep import model_library
 from rumpa.measure.bench import read_log
 from rumpa.measure.figures import conduction, power
@@ -19,19 +18,12 @@ ROOT = Path(__file__).resolve().parents[2]
 
 def simulate(bench, folder, spec, cells):
     """Run one of the cell's benches at tt and the drop row's point on the committed schematics."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n")
     typical = next(corner for corner in spec.corners if corner.table == "tt")
     lines = [f"* {bench} bench for the prediction check", f".lib {model_library('sky130A')} tt", f".temp {typical.temp}",
              f".param vdd={spec.storage} vpeak={spec.vpeak}"]
     lines += [f".include {Path(cells) / name}.spice" for name in ("switch_n", "active_diode")]
     lines += [f".include {ROOT / 'benches' / bench}.sp", ".end", ""]
-    (folder / "run.sp").write_text("\n".join(lines))
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=1800,
-                          env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise RumpaError(f"{folder}: ngspice failed on the {bench} bench; see run.log")
+    spice.run(folder, "run", "\n".join(lines), minutes=30, init=[f"setcs sourcepath = ( $sourcepath '{ROOT}' )"])
     measure = {"conduction": conduction, "power": power}[bench]
     return measure(folder, read_log(folder / "run.log"))
 
