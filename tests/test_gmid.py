@@ -78,12 +78,15 @@ def spoil_text(path):
     path.write_text("\x00\x01 not a table \x02\n" * 10)
 
 
-def spoil_value(path):
-    lines = path.read_text().splitlines(True)
-    fields = lines[10].split(",")
-    fields[5] = "nan"
-    lines[10] = ",".join(fields)
-    path.write_text("".join(lines))
+def spoil_field(column, text):
+    """Overwrite one field of one row of the table."""
+    def spoil(path):
+        lines = path.read_text().splitlines(True)
+        fields = lines[10].split(",")
+        fields[column] = text
+        lines[10] = ",".join(fields)
+        path.write_text("".join(lines))
+    return spoil
 
 
 def spoil_columns(path):
@@ -92,21 +95,13 @@ def spoil_columns(path):
     path.write_text("".join(lines))
 
 
-def spoil_current(path):
-    lines = path.read_text().splitlines(True)
-    fields = lines[10].split(",")
-    fields[4] = "-1e-12"
-    lines[10] = ",".join(fields)
-    path.write_text("".join(lines))
-
-
 @pytest.mark.parametrize("spoil, message", [
     (lambda path: path.unlink(), "no such table"),
     (spoil_rows, "do not fill a grid"),
     (spoil_text, "columns"),
-    (spoil_value, "NaN or infinite"),
+    (spoil_field(5, "nan"), "NaN or infinite"),
     (spoil_columns, "columns"),
-    (spoil_current, "not positive"),
+    (spoil_field(4, "-1e-12"), "not positive"),
 ])
 def test_damaged_table_fails(tables, spoil, message):
     spoil(tables / "nfet_01v8_tt.csv")
