@@ -1,7 +1,7 @@
 PYTHON := .venv/bin/python
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
-BLOCKS := active_diode
+BLOCKS := active_diode pump
 
 .PHONY: all venv tables sizes design netlists layouts lef views check-prediction check-layout-rules check-antennas signoff test unit clean
 

@@ -1,5 +1,6 @@
 * active diode in the D4N place at the ladder's ceiling, from the ideal-switch levels
 .include benches/ladder.inc
+.include benches/smooth.inc
 .param settle=10 window=40
 vddc vddc 0 {vdd}
 
@@ -17,4 +18,6 @@ let vf_d4n = -v(x2n)
 let gate = v(xdut.g) / v(vddc)
 settype notype vf_d4n gate
 write ceiling.raw vf_d4n gate
+* batch mode runs the deck's .tran once more after this block unless it quits
+quit
 .endc

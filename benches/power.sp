@@ -1,14 +1,15 @@
 * power of the active diode in the D4N place of the ladder, with the input running and at zero
 .include benches/ladder.inc
+.include benches/smooth.inc
 .include benches/precharge.inc
-.param settle=40 window=40
+.param settle=40 window=40 prerun=80 step=150u
 vddc vddc 0 {vdd}
 
 * D3N as a smooth switch, D4N the cell
 b3n x2n y1n i={(v(x2n,y1n)+sqrt(v(x2n,y1n)*v(x2n,y1n)+eps*eps))/(2*ron)}
 xdut 0 x2n vddc 0 ph inh active_diode
 
-.tran 150u {(settle+2*window)*period} uic
+.tran {step} {(settle+2*window)*period} uic
 .meas tran bench_period find par('period') at=1m
 .meas tran bench_settle find par('settle') at=1m
 .meas tran bench_window find par('window') at=1m
@@ -24,4 +25,6 @@ let pvddc = -v(vddc) * i(vddc)
 let istore = i(vstore)
 settype notype pvddc istore
 write power_quiet.raw pvddc istore
+* batch mode runs the deck's .tran once more after this block unless it quits
+quit
 .endc

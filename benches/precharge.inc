@@ -1,8 +1,9 @@
 * pre-charge from a run at a tenth of the capacitance
 * With the cell held off, the full ladder takes several hundred cycles to leave the ideal-switch
-* levels, so its capacitors start from the voltages that a ten times faster ladder settles to.
-.param prerun=80
+* levels, so its capacitors start from the voltages that a ten times faster ladder settles to. The
+* bench gives the prerun's cycle count and print step.
 .csparam prerun_stop={prerun*period}
+.csparam prerun_step={step}
 .csparam prerun_c={c/10}
 .csparam full_c={c}
 
@@ -11,7 +12,7 @@
 foreach name cx1p cx2p cy1p cy2p cx1n cx2n cy1n cy2n
   alter $name c = $&prerun_c
 end
-tran 150u $&prerun_stop uic
+tran $&prerun_step $&prerun_stop uic
 
 * capacitor voltages at the last cycle boundary
 let last = length(time) - 1

@@ -179,28 +179,32 @@ Findings DR-12 to DR-14
      - Slaves sized to one resistance at their own worst corner come out much stronger than their
        sensed switch at tt and ff_hot and conduct backwards until it turns off.
      - high
-     - Each slave's on-resistance stays within half to 1.6 times its sensed switch's at every corner.
+     - Each slave's on-resistance stays within 0.62 to 1.6 times its sensed switch's at every corner.
+       The lower edge was half until the pump's bench read 6.84% at D1P at ff_hot and 400 mV.
      - The pump sizer (``doc/sizing.rst``, Pump switches):
        ``tests/test_sizing_pump.py``, whose band cases move each edge a hair inside the chosen
-       position's ratios; the pump's per-position reverse share stands as
-       ``pump:spec:reverse_charge``.
+       position's ratios, and the steady bench's reverse share of every position on the schematic,
+       4.19% at worst (``doc/pump.rst``); ``pump:spec:reverse_charge`` stays pending until the pump
+       is laid out.
    * - DR-13
      - A regular-Vt PMOS at D3P needs some 19 mm of width at ss_cold, since its drive there is below
        its threshold.
      - high
      - pfet_01v8_lvt of a longer channel, the sizer choosing model and length per position under the
        leakage bound.
-     - The pump sizer's choice of L 1 um at D3P and its leakage cases in
-       ``tests/test_sizing_pump.py``; the reverse share at ff_hot stands as
-       ``pump:spec:reverse_charge``.
+     - The pump sizer's choice of L 2 um at D3P and its leakage cases in
+       ``tests/test_sizing_pump.py``; D3P's reverse share on the schematic at ff_hot, 1.04% at
+       220 mV and 1.77% at 400 mV (``doc/pump.rst``).
    * - DR-14
      - A ladder with both active diodes ran 25 times slower than with one.
      - high
-     - The comparator's bias no longer depends on its sensed nodes, and the pump bench is timed.
-     - Not closed. With the fail-safe comparator a ladder with both cells and smooth switches
-       elsewhere still stalls: at a print step of 150 us ngspice took 2,800 time points and 11 s for
-       the second millisecond, and at 10 us it ran the same 40 ms in 2 s, while one cell ran at
-       150 us at the usual speed. The pump bench stands as ``pump:spec:forward_drop``.
+     - The slowdown came from the sensed switch turning on again after each phase ends, from the
+       batch run repeating each bench's transient, and from a print step too long for the pump's
+       decisions. The benches quit after their control block, the pump bench prints every 20 us,
+       and the chatter stays as the circuit's own.
+     - ``doc/pump.rst``, Run time and Phase-end chatter, with the processor time of every steady
+       run: 67 to 526 s on the schematic, over the 60 s share, so CI timing stays with the pump's
+       power issue.
 
 Runs away from the sign-off points
 ----------------------------------

@@ -180,16 +180,21 @@ Pump switches
 
 Only the two active diodes decide when a phase ends, so each slave's on-resistance is held within a
 band of the one that senses its phase, at every corner: at most 1.6 times it for the drop row, and
-at least half of it, since a stronger slave reaches its current zero early and conducts backwards
+at least 0.62 times it, since a stronger slave reaches its current zero early and conducts backwards
 until the sensed switch turns off (DR-12). D4N senses phase b (D2N, D1P, D3P) with its gate driven
 by the whole storage, and D3N phase t (D1N, D2P, D4P) with three quarters of it. Each slave's gate
 swings between ``VSS`` and ``VDDC`` against a source at a fixed share of the storage, so its drive
 is that share of 1.2 V.
 
+The band's lower edge was half at first. With it, D1P and D1N came out at 0.555 and 0.528 of their
+sensed switch's resistance at ff_hot and took 6.84% and 6.66% of their forward charge backwards at
+400 mV on the pump's steady bench (``doc/pump.rst``). The edge is now 0.62, the highest at which D3P
+still has a length that fits under its leakage bound.
+
 For every model and length of the design targets the sizer reads R times W at the drive and 50 mV
 across at each corner, divides by the sensed switch's resistance, and sets the width that puts the
 geometric middle of the three ratios at the band's. A candidate fits where the ratios span no more
-than the band, 3.2 times, after the width is snapped to the grid. Where a switch sits with its gate
+than the band, 2.58 times, after the width is snapped to the grid. Where a switch sits with its gate
 at its source while reverse biased (D3P, D4P), its off-state charge at ff must also stay under 1% of
 the forward charge (DR-3, DR-13): the sizer integrates W times ID/W at zero gate voltage over the
 reverse voltage that the ideal-switch ladder solve puts across it in one cycle, and divides by the
@@ -209,66 +214,67 @@ solve's charge per cycle. The smallest gate area that fits is chosen.
      - Off-state charge at ff
    * - D2N
      - nfet_01v8_lvt
-     - 9.36
+     - 8.41
      - 0.35
      - 0.90
-     - 0.876
-     - 0.988
-     - 0.809
+     - 0.975
+     - 1.100
+     - 0.900
      -
    * - D1N
      - nfet_01v8_lvt
-     - 64.48
-     - 1
+     - 85.68
+     - 2
      - 0.60
-     - 0.712
-     - 1.515
-     - 0.528
+     - 0.842
+     - 1.453
+     - 0.683
      -
    * - D1P
      - nfet_01v8_lvt
-     - 175.14
-     - 2
+     - 267.57
+     - 4
      - 0.60
-     - 0.741
-     - 1.442
-     - 0.555
+     - 0.857
+     - 1.466
+     - 0.676
      -
    * - D2P
      - pfet_01v8_lvt
-     - 17.78
+     - 15.96
      - 0.35
      - 0.90
-     - 0.796
-     - 1.216
-     - 0.657
+     - 0.886
+     - 1.355
+     - 0.732
      -
    * - D3P
      - pfet_01v8_lvt
-     - 118.44
-     - 1
+     - 218.68
+     - 2
      - 0.90
-     - 0.739
-     - 1.486
-     - 0.538
-     - 0.90%
+     - 0.842
+     - 1.579
+     - 0.627
+     - 0.70%
    * - D4P
      - pfet_01v8_lvt
-     - 13.98
+     - 12.555
      - 0.5
      - 1.20
-     - 0.862
-     - 0.999
-     - 0.801
-     - 0.72%
+     - 0.959
+     - 1.112
+     - 0.892
+     - 0.65%
 
 Every position is nearest its band's edge at ff_hot, which the sizes file records as its corner.
 The half-drive positions span most of the band, since at 0.6 V of drive the LVT devices' resistance
-moves 2.6 to 2.9 times between ss_cold and ff_hot at the lengths chosen. A PMOS at D1P does not fit
-at any length (pfet_01v8_lvt spans 17 times or more), so D1P is an NMOS, whose spread falls to 2.6
-at L 2 um. pfet_01v8 fits at no position; at D4P its spread is 3.39 at best. At D3P the
-pfet_01v8_lvt of L 0.35, 0.5 and 0.7 um fit the band but leak 12.9%, 2.9% and 1.3%, so D3P takes
-L 1 um, and D4P takes L 0.5 um against 3.7% at L 0.35 um. No position needed the tracking drive that a switch outside its band would have asked
+moves about twice between ss_cold and ff_hot. A longer channel narrows that spread: at D1P it is 3.51
+at L 1 um, 2.60 at 2 um and 2.17 at 4 um, so D1N takes L 2 um and D1P L 4 um. A PMOS at D1P does not
+fit at any length (pfet_01v8_lvt spans 17 times or more), so D1P is an NMOS. pfet_01v8 fits at no
+position. At D3P the pfet_01v8_lvt of L 0.35 um fits the band but leaks 11.6%, the lengths of 0.5 to
+1 um span 2.61 to 2.76 times, and D3P takes L 2 um at 0.70%. D4P takes L 0.5 um against 3.3% at
+L 0.35 um. No position needed the tracking drive that a switch outside its band would have asked
 for. The figures come from ``python -m rumpa.sizing`` on the tables of ``make tables``
 (``sizer.report["pump"]``).
 

@@ -48,6 +48,9 @@ def ic_levels(text, storage):
     for name, value in re.findall(r"v\((\w+)\)=\{([^}]*)\}", text):
         node[name] = eval(value, {"vdd": storage})
     caps = re.findall(r"^c\w+ (\w+) (\w+) \{c\} ic=\{([^}]*)\}$", text, re.MULTILINE)
+
+    # a zero-volt sense source joins its two nodes
+    caps += [(plus, minus, "0") for plus, minus in re.findall(r"^v\w+ (\w+) (\w+) 0$", text, re.MULTILINE)]
     for _ in caps:
         # the in node sits at the reference when the source crosses zero
         if "ref" in node:

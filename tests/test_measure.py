@@ -107,7 +107,7 @@ def ramp(time, spread):
     return AMPLITUDE * (1 + slope * time / PERIOD)
 
 
-def write_conduction(folder, devices, istore=None, time=None):
+def write_conduction(folder, devices, istore=None, time=None, raw="conduction.raw"):
     """A synthetic conduction run; devices maps each name to its resistance and reverse share."""
     time = grid() if time is None else time
     columns = {"time": time, "i(istore)": half_wave(time) if istore is None else istore}
@@ -115,7 +115,7 @@ def write_conduction(folder, devices, istore=None, time=None):
         current = half_wave(time, reverse)
         columns[f"i(i_{name})"] = current
         columns[f"v(vf_{name})"] = resistance * current
-    write_raw(folder / "conduction.raw", columns)
+    write_raw(folder / raw, columns)
     write_log(folder)
 
 
@@ -207,6 +207,31 @@ def test_worst_device_is_the_greater(capsys, tmp_path, names):
     assert values["reverse_pct"] == pytest.approx(4, rel=1e-3)
     assert values["drop_mv"] == values[f"drop_mv_{steep}"]
     assert values["reverse_pct"] == values[f"reverse_pct_{leaky}"]
+
+
+def test_steady_reports_every_pump_position_and_the_worst(capsys, tmp_path):
+    positions = {"d1p": (20, 0.0), "d2p": (60, 0.0), "d3p": (30, 0.02), "d4p": (40, 0.0),
+                 "d1n": (25, 0.0), "d2n": (35, 0.0), "d3n": (45, 0.005), "d4n": (15, 0.0)}
+    write_conduction(tmp_path, positions, raw="steady.raw")
+
+    code, out, err = measure(capsys, "steady", tmp_path)
+
+    assert code == 0, err
+    values = figures(out)
+    for name, (resistance, reverse) in positions.items():
+        assert values[f"drop_mv_{name}"] == pytest.approx(drop_by_hand(resistance), rel=1e-3)
+        assert values[f"reverse_pct_{name}"] == pytest.approx(100 * reverse, rel=1e-3, abs=1e-9)
+    assert values["drop_mv"] == values["drop_mv_d2p"]
+    assert values["reverse_pct"] == values["reverse_pct_d3p"]
+
+
+def test_steady_reads_no_other_bench_raw(capsys, tmp_path):
+    write_conduction(tmp_path, {"d4n": (15, 0.0)})
+
+    code, out, err = measure(capsys, "steady", tmp_path)
+
+    assert code != 0
+    assert "steady.raw: no such raw file" in err
 
 
 def write_phase(folder, pulses):

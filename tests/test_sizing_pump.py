@@ -200,8 +200,8 @@ def drop_line(start):
 @pytest.mark.parametrize("edit, message", [
     (lambda text: text[:text.index("[pump_switches]")], r"need a \[pump_switches\] table"),
     (drop_line("d4p ="), "no d4p"),
-    (in_section("band = [0.5, 1.6]", "band = [1.6, 0.5]"), "band must be"),
-    (in_section("band = [0.5, 1.6]", 'band = "wide"'), "band must be"),
+    (in_section("band = [0.62, 1.6]", "band = [1.6, 0.62]"), "band must be"),
+    (in_section("band = [0.62, 1.6]", 'band = "wide"'), "band must be"),
     (in_section("leakage_share = 0.01", "leakage_share = -0.01"), "leakage_share must be"),
     (in_section("lengths = [0.35", "lengths = [0.3"), "lengths must be"),
     (in_section('d2n = { phase = "b"', 'd2n = { phase = "x"'), "d2n has phase"),

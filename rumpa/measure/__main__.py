@@ -5,9 +5,9 @@ from pathlib import Path
 
 from rumpa.errors import RumpaError, command
 from rumpa.measure.bench import read_log
-from rumpa.measure.figures import ceiling, conduction, power
+from rumpa.measure.figures import ceiling, conduction, power, steady
 
-BENCHES = {"ceiling": ceiling, "conduction": conduction, "power": power}
+BENCHES = {"ceiling": ceiling, "conduction": conduction, "power": power, "steady": steady}
 
 
 @command

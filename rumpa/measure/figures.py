@@ -15,9 +15,9 @@ HIGH = 0.7
 GATE_ON = 0.5
 
 
-def conduction(directory, bench):
+def conduction(directory, bench, raw="conduction.raw"):
     """Forward drop and reverse share of each pass device and the worst of them, over both windows."""
-    path = directory / "conduction.raw"
+    path = directory / raw
     waves = read(path, ["istore"])
     names = devices(path, waves)
     storage, spread = storage_charge(path, waves, bench)
@@ -63,6 +63,11 @@ def irregular_cycles(time, phase, start, end, period):
     cycles = int(round((end - start) / period))
     counts = np.histogram(turn_ons, bins=cycles, range=(start, start + cycles * period))[0]
     return int(np.count_nonzero(counts != 1))
+
+
+def steady(directory, bench):
+    """The pump's steady-state figures, as the conduction bench gives them for each of its switches."""
+    return conduction(directory, bench, "steady.raw")
 
 
 def ceiling(directory, bench):

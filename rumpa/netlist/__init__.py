@@ -7,7 +7,7 @@ import jinja2
 from rumpa import sizes as sizes_module
 from rumpa.errors import RumpaError
 
-CELLS = ("switch_n", "switch_p", "active_diode")
+CELLS = ("switch_n", "switch_p", "active_diode", "pump")
 TEMPLATES = Path(__file__).parent / "templates"
 RESISTOR_WIDTHS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
 

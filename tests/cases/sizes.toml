@@ -1,5 +1,5 @@
-# Sizes for the netlist tests: a copy of the first hand estimate, kept fixed so that the tests do not
-# follow the design.
+# Sizes for the netlist tests: a copy of the first hand estimate, and pump slaves near the first sized
+# ones, kept fixed so that the tests do not follow the design.
 
 [switch_n.pass]
 model = "nfet_01v8_lvt"
@@ -97,3 +97,36 @@ l = 0.35
 model = "pfet_01v8"
 w = 2.0
 l = 0.35
+
+[pump.d2n]
+model = "nfet_01v8_lvt"
+w = 8.0
+l = 0.35
+
+[pump.d1n]
+model = "nfet_01v8_lvt"
+w = 80.0
+l = 2.0
+fingers = 16
+
+[pump.d1p]
+model = "nfet_01v8_lvt"
+w = 250.0
+l = 4.0
+fingers = 50
+
+[pump.d2p]
+model = "pfet_01v8_lvt"
+w = 16.0
+l = 0.35
+
+[pump.d3p]
+model = "pfet_01v8_lvt"
+w = 200.0
+l = 2.0
+fingers = 40
+
+[pump.d4p]
+model = "pfet_01v8_lvt"
+w = 12.5
+l = 0.5

@@ -1,0 +1,47 @@
+* four-stage pump, steady state with the storage held
+.include benches/ladder.inc
+.include benches/precharge.inc
+.param settle=40 window=40 prerun=30 step=20u
+
+* Both phases' logic starts from zero under uic, so the supply ramps up over two steps; from a step
+* the run stalls in its first 50 us.
+vddc vddc 0 pwl(0 0 40u {vdd})
+xdut x1p x2p x1n x2n y1p y1n ref vst vddc 0 clockb clockt pump
+
+.tran {step} {(settle+2*window)*period} uic
+.meas tran bench_period find par('period') at=1m
+.meas tran bench_settle find par('settle') at=1m
+.meas tran bench_window find par('window') at=1m
+.control
+run
+
+* switch currents from the sensed capacitor currents, positive side down from the storage
+let i_d4p = i(vstore) - i(vy2p)
+let i_d3p = i_d4p - i(vx2p)
+let i_d2p = i_d3p + i(vy2p) - i(vy1p)
+let i_d1p = i_d2p + i(vx2p) - i(vx1p)
+
+* negative side from the reference, where the source joins the two columns
+let i_d1n = i_d1p + i(vy1p) + i(vy1n) - i(vsrc)
+let i_d2n = i_d1n + i(vx2n) - i(vx1n)
+let i_d3n = i_d2n + i(vy2n) - i(vy1n)
+let i_d4n = i_d3n - i(vx2n)
+
+* forward voltages
+let vf_d1p = v(ref) - v(x1p)
+let vf_d2p = v(x1p) - v(y1p)
+let vf_d3p = v(y1p) - v(x2p)
+let vf_d4p = v(x2p) - v(vst)
+let vf_d1n = v(x1n) - v(ref)
+let vf_d2n = v(y1n) - v(x1n)
+let vf_d3n = v(x2n) - v(y1n)
+let vf_d4n = -v(x2n)
+
+let istore = i(vstore)
+let phase = v(clockb) / v(vddc)
+settype notype i_d1p i_d2p i_d3p i_d4p i_d1n i_d2n i_d3n i_d4n
+settype notype vf_d1p vf_d2p vf_d3p vf_d4p vf_d1n vf_d2n vf_d3n vf_d4n istore phase
+write steady.raw i_d1p i_d2p i_d3p i_d4p i_d1n i_d2n i_d3n i_d4n vf_d1p vf_d2p vf_d3p vf_d4p vf_d1n vf_d2n vf_d3n vf_d4n istore phase
+* batch mode runs the deck's .tran once more after this block unless it quits
+quit
+.endc

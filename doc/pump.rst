@@ -1,0 +1,291 @@
+Four-stage pump
+===============
+
+Design
+------
+
+The pump is the four-stage full-wave Cockcroft-Walton ladder of the reference design (An Active Diode
+Full-Wave Charge Pump, Section II.B) with eight pass devices. Two of them are ``active_diode`` cells,
+D4N between ``VSS`` and ``IN2N`` and D3N between ``IN2N`` and ``Y1N``. Each cell's ``INH`` takes the
+other cell's ``PH``, so neither phase turns on while the other conducts. The six slaves follow the
+phase of the cell that senses them. An NMOS slave's gate is driven from ``PH`` through two
+inverters and a PMOS slave's through one. ``CLKB`` and ``CLKT`` are buffered copies of the phases.
+The schematic is ``cells/pump.spice``, written by ``rumpa.netlist`` from
+``rumpa/netlist/templates/pump.spice.j2`` and the sizes. The start-up pull devices and the storage
+clamp are not built yet.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ``IN1P``, ``IN2P``, ``IN1N``, ``IN2N``
+     - inout
+     - pump-column nodes X1P, X2P, X1N, X2N, one external capacitor each
+   * - ``Y1P``, ``Y1N``
+     - inout
+     - storage-column nodes, one external capacitor each
+   * - ``REF``
+     - inout
+     - AC reference, the harvester's second terminal
+   * - ``VSTORE``
+     - inout
+     - output and storage node
+   * - ``VDDC``
+     - input
+     - supply of the cells and the slave drivers
+   * - ``VSS``
+     - ground
+     - lowest pump node and substrate
+   * - ``CLKB``, ``CLKT``
+     - output
+     - buffered phases
+
+.. list-table:: Positions, sized by ``python -m rumpa.sizing`` (``doc/sizing.rst``, Pump switches)
+   :header-rows: 1
+
+   * - Position
+     - Anode to cathode
+     - Phase
+     - Device
+     - W / L (um)
+     - Sized at
+   * - D4N
+     - ``VSS`` to ``IN2N``
+     - b, sensed
+     - ``active_diode``, nfet_01v8_lvt
+     - 4.56 / 0.35
+     - ff_hot
+   * - D3N
+     - ``IN2N`` to ``Y1N``
+     - t, sensed
+     - ``active_diode``, nfet_01v8_lvt
+     - 4.56 / 0.35
+     - ff_hot
+   * - D2N
+     - ``Y1N`` to ``IN1N``
+     - b
+     - nfet_01v8_lvt
+     - 8.41 / 0.35
+     - ff_hot
+   * - D1N
+     - ``IN1N`` to ``REF``
+     - t
+     - nfet_01v8_lvt
+     - 85.68 / 2
+     - ff_hot
+   * - D1P
+     - ``REF`` to ``IN1P``
+     - b
+     - nfet_01v8_lvt
+     - 267.57 / 4
+     - ff_hot
+   * - D2P
+     - ``IN1P`` to ``Y1P``
+     - t
+     - pfet_01v8_lvt
+     - 15.96 / 0.35
+     - ff_hot
+   * - D3P
+     - ``Y1P`` to ``IN2P``
+     - b
+     - pfet_01v8_lvt
+     - 218.68 / 2
+     - ff_hot
+   * - D4P
+     - ``IN2P`` to ``VSTORE``
+     - t
+     - pfet_01v8_lvt
+     - 12.555 / 0.5
+     - ff_hot
+
+Each NMOS slave has its p-well on its anode and the two-transistor selector of ``switch_n`` on its
+deep n-well. Each PMOS slave has its n-well on its cathode.
+
+Steady bench
+------------
+
+``benches/steady.sp`` holds the storage at the row's ``vdd`` and feeds ``VDDC`` from a source of its
+own at the same level. The ladder of ``benches/ladder.inc`` has 100 uF capacitors, each with a
+zero-volt source that senses its current, and the deck derives every switch's current by Kirchhoff's
+law, down the positive column from the storage source and down the negative column from the
+reference. The currents of D3N and D4N therefore include their comparators' input branches, as the
+cell's own bench does at its anode. ``rumpa.measure steady`` reports the drop and reverse share of
+every position by name and the worst of each, and fails unless the storage charge per cycle of the
+two windows agrees within 1%.
+
+The capacitors start from a 30-cycle run at a tenth of the capacitance (``benches/precharge.inc``).
+The bench then settles for 40 cycles and measures over two windows of 40 cycles, at a print step of
+20 us. The supply ramps up over 40 us at the start of each run.
+
+.. list-table:: Settle check at 220 mV and 1.2 V, on the schematic
+   :header-rows: 1
+
+   * - Corner
+     - drop_mv, 40-cycle settle
+     - drop_mv, 230-cycle settle
+     - reverse_pct, 40 / 230
+     - Storage charge, 40 / 230
+   * - tt
+     - 27.781 mV
+     - 27.708 mV
+     - 0.219% / 0.174%
+     - 77.24 / 77.23 nC
+   * - ss_cold
+     - 29.198 mV
+     - 29.204 mV
+     - 0.0066% / 0.0064%
+     - 73.15 / 73.14 nC
+
+The 230-cycle runs start at the ideal-switch levels with no prerun, six of the time constants that
+their storage charge per cycle fell with at ss_cold (42 cycles). The drop of every position agrees
+within 1%. The reverse share at tt, D1P's, is 0.045 points lower after the long settle, 26% of the
+figure and 0.9% of the limit. From the ideal-switch levels the storage charge was 1.8% off its final
+value after 40 cycles at ss_cold; after the prerun it was 0.13% off.
+
+Results
+-------
+
+``signoff sim signoff/pump.toml steady --schematic --samples 0 --at vpeak=0.22,0.4 --at vdd=1.2``
+gave the following figures. Every position meets the 40 mV drop row at 220 mV and the 5% reverse
+row at both inputs at every corner.
+
+.. list-table:: Drop (mV) and reverse share (%) at 1.2 V storage, schematic
+   :header-rows: 1
+
+   * - Position
+     - tt 220 mV
+     - ss_cold 220 mV
+     - ff_hot 220 mV
+     - tt 400 mV
+     - ss_cold 400 mV
+     - ff_hot 400 mV
+   * - D1P
+     - 12.3 / 0.22
+     - 13.7 / 0.002
+     - 11.9 / 1.05
+     - 39.9 / 2.59
+     - 40.7 / 0.92
+     - 39.6 / 4.19
+   * - D2P
+     - 24.3 / 0.003
+     - 29.2 / 0.003
+     - 22.4 / 0.10
+     - 82.7 / 0.58
+     - 93.5 / 0.10
+     - 77.4 / 1.22
+   * - D3P
+     - 14.5 / 0.002
+     - 20.4 / 0.001
+     - 13.0 / 1.04
+     - 51.4 / 0.05
+     - 72.1 / 0.0004
+     - 46.2 / 1.77
+   * - D4P
+     - 26.2 / 0.001
+     - 26.5 / 0.000
+     - 26.2 / 0.46
+     - 89.4 / 0.16
+     - 91.0 / 0.26
+     - 88.8 / 0.25
+   * - D1N
+     - 21.9 / 0.06
+     - 28.3 / 0.006
+     - 20.4 / 0.44
+     - 80.2 / 0.86
+     - 110.3 / 0.002
+     - 73.1 / 2.39
+   * - D2N
+     - 15.2 / 0.003
+     - 14.0 / 0.006
+     - 16.0 / 0.003
+     - 50.0 / 0.05
+     - 46.7 / 0.007
+     - 52.4 / 0.16
+   * - D3N
+     - 27.8 / 0.004
+     - 26.4 / 0.007
+     - 28.6 / 0.004
+     - 98.8 / 0.001
+     - 100.4 / 0.002
+     - 99.5 / 0.001
+   * - D4N
+     - 15.7 / 0.001
+     - 13.8 / 0.004
+     - 16.4 / 0.001
+     - 56.6 / 0.000
+     - 48.5 / 0.004
+     - 61.5 / 0.000
+
+The drop row is set at 220 mV only; the drops at 400 mV are printed for reference. ``signoff run
+signoff/pump.toml`` repeated these rows and ran the ten mismatch samples at tt, 220 mV and 1.2 V:
+28.08 mV and 0.564% at worst.
+
+.. list-table:: Processor time of one run, one core, schematic
+   :header-rows: 1
+
+   * - Point
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 220 mV, 1.2 V
+     - 84 s
+     - 211 s
+     - 67 s
+   * - 400 mV, 1.2 V
+     - 208 s
+     - 345 s
+     - 105 s
+   * - 350 mV, 1.5 V (efficiency rows)
+     - 310 s
+     - 526 s
+     - 119 s
+
+Each run is 150 cycles: 30 at a tenth of the capacitance, 40 settle and two windows of 40. The times
+come from the same ``signoff run`` on eight cores. The whole run took 45 processor minutes, over the
+pump's share of the CI budget (issue of pump power and CI timing).
+
+Phase-end chatter
+-----------------
+
+When a phase turns off, its slaves stop the current of their loops through the 250 ohm source along
+with the sensed switch. The sensed switch's forward voltage then jumps by that current times the
+source resistance. At ss_cold and 220 mV D4N turned off at 1.7 mV with D1P still at 12 mV, and its
+forward voltage jumped to 15.6 mV, above its turn-on threshold, so it turned on again in pulses some
+25 us apart for about 0.1 ms. The steady bench counts the cycles in which phase b does not turn on
+exactly once: 11 of 80 at ss_cold and 220 mV, 60 of 80 at ss_cold and 400 mV, none at tt and ff_hot.
+Each extra turn-on conducts forward and charges the slave gates of its phase, about 4 pF, some
+6 pJ at 1.2 V. Five pulses in every cycle would cost 3 nW at 100 Hz, so the pump keeps them.
+
+A blanking circuit that held each phase off from its own turn-off until the other phase had
+conducted was drawn and simulated. Any such hold is a second stable state whenever the comparator
+asks to conduct: with the phase off and held, or with it on and not held. At a 20 us print step
+ngspice jumped between the two inside one step, ending 2 of 60 conductions at ss_cold after a few
+microseconds, with a latch or with capacitor nodes alike. At a 1 us step it switched cleanly, but
+took 4.7 s a cycle. The blanking is therefore not in the pump.
+
+Run time (DR-14)
+----------------
+
+A ladder with both active diodes ran far slower than with one for three reasons, found on the
+schematic at ss_cold and 220 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cause
+     - Effect
+     - Fix
+   * - the phase-end chatter above
+     - 500 to 600 time points and about 14 Newton iterations each in the 0.1 ms after phase b ends,
+       80% of a cycle's points
+     - none; the pulses are the circuit's own
+   * - ``ngspice -b`` runs a deck's ``.tran`` once more after its control block
+     - every steady-state bench, the cell's too, simulated its main run twice
+     - each bench quits at the end of its control block, which halved a run
+   * - the 150 us print step of the cell's benches
+     - in runs of the pump with the blanking circuit ngspice stepped over comparator decisions and
+       ended a phase 14 us after it began
+     - the pump bench prints every 20 us; in those runs the phase edges at 20 and 50 us agreed with
+       a 2 us run within 60 us, and at 150 us they did not

@@ -48,7 +48,8 @@ matplotlib as well (`.venv/bin/pip install matplotlib`, then `python -m rumpa.gm
 
 ## Sign-off
 
-`signoff run signoff/active_diode.toml` judges the active-diode cell. Only a run whose last line is
+`signoff run signoff/active_diode.toml` judges the active-diode cell and `signoff run
+signoff/pump.toml` the four-stage pump, which has a schematic and no layout yet. Only a run whose last line is
 SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on rows of
 `signoff/pending`, which lists every figure, cell and fault of the specification that is not met or
 not built yet, each with its reason. No release is cut while that list holds a row.
