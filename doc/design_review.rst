@@ -70,8 +70,11 @@ Findings DR-1 to DR-11
      - The ``switch_n`` schematic and layout with its selector, ``active_diode:lvs`` on ``switch_n``
        and ``active_diode``, and the layout rule script:
        ``tests/test_layout_rules.py::test_nmos_switch_well_needs_the_two_pmos_selector`` and
-       ``test_nmos_switch_p_well_off_its_terminals_fails``; the cold-start bench's well-bias figure
-       stands as ``pump:spec:cold_start``.
+       ``test_nmos_switch_p_well_off_its_terminals_fails``; the cold-start bench's well-bias row
+       ``pump:spec:well_forward_bias`` (100 mV) at every corner on the schematic, met by the NMOS
+       wells (98.6 mV at worst) and failed by D3P's deep n-well on IN2P (347 mV), which stays pending
+       (``doc/cold_start.rst``, Well bias); ``tests/test_measure.py::test_coldstart_*`` for its post
+       script.
    * - DR-6
      - A diode-stack clamp cannot sink the pump's output at 400 mV yet draw its share at 1.5 V, and
        a clamp current outside VDDC was seen by no row.
@@ -99,8 +102,13 @@ Findings DR-1 to DR-11
      - The passive pump reached 0.15 V after 2 s at ss_cold, and logic released at a fixed VDDC may
        never switch there.
      - high
-     - Pull devices released by phase activity, and the cold-start study first at ss_cold.
-     - Not built: ``pump:spec:cold_start`` and ``rumpa:cold_start_study``.
+     - Pull devices released by phase activity, and the cold-start study first at ss_cold. The
+       study found that pull devices on the pass gates gain nothing, and put a start-up device
+       beside each slave instead, which needs no release.
+     - The study and its three attempts at ss_cold (``doc/cold_start.rst``) and ``pump:spec:cold_start``
+       on the schematic at every corner: 0.519 V at tt, 2.63 V at ff_hot and 0.0786 V at ss_cold,
+       which stays pending as out of reach; the window mapping checked against 2000 cycles at
+       100 uF at tt and ss_cold.
    * - DR-10
      - At 350 mV and 1.5 V the stage-sign fault moves the predicted current only 1.3 times, which a
        factor-of-two check lets through.
@@ -139,10 +147,11 @@ Each case was run on the shortest bench that shows it.
        conducting together, and no bias or well pin leaves the cell.
      - The cell gained the input ``INH``, which holds its pass gate low while the other phase is
        on. The bias is drawn inside the cell from VDDC, and the deep n-well selector sits inside
-       ``switch_n``, so neither needs a pin. The start-up pull device and its release input are
-       not built yet.
-     - The ``active_diode`` schematic and its benches (``INH`` held low);
-       ``rumpa:pull_device`` for the pull device.
+       ``switch_n``, so neither needs a pin. The cold-start study replaced the planned pull device
+       by start-up devices beside the slaves, which need no release input, so the cell keeps six
+       ports.
+     - The ``active_diode`` schematic and its benches (``INH`` held low); the start-up devices in the
+       pump schematic and ``tests/test_netlist.py::test_start_up_device_is_a_diode_on_its_slaves_body_terminal``.
    * - SR-2
      - The sensing margin asks for 3 sigma plus delay error under 2.5 mV, so an offset sigma near
        3 mV breaks it, and at 1.5 V storage the smaller sensed drop could make a late or early
@@ -236,6 +245,9 @@ rows it was signed off on.
        ``test_release_margin_just_past_fails``, ``test_turn_off_just_late_fails``,
        ``test_wait_input_that_falls_on_leakage_is_refused`` and
        ``test_release_point_against_ngspice``.
+       In the pump the slaves of phase t conduct backwards at 0.6 to 0.8 V with the comparators
+       awake, up to 25.7%, which stands as ``rumpa:wake_reverse_charge`` (``doc/cold_start.rst``,
+       Control waking).
    * - DR-16
      - At 220 mV and 1.6 to 1.7 V storage the forward voltage left to the sensed switch shrinks to
        its turn-on threshold, cycles pass without a turn-on, and the reverse share read at the anode

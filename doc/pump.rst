@@ -11,8 +11,9 @@ other cell's ``PH``, so neither phase turns on while the other conducts. The six
 phase of the cell that senses them. An NMOS slave's gate is driven from ``PH`` through two
 inverters and a PMOS slave's through one. ``CLKB`` and ``CLKT`` are buffered copies of the phases.
 The schematic is ``cells/pump.spice``, written by ``rumpa.netlist`` from
-``rumpa/netlist/templates/pump.spice.j2`` and the sizes. The start-up pull devices and the storage
-clamp are not built yet.
+``rumpa/netlist/templates/pump.spice.j2`` and the sizes. Each slave has a start-up device beside its
+pass device, which carries the ladder while the drivers have no supply (``doc/cold_start.rst``). The
+storage clamp is not built yet.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -101,7 +102,8 @@ clamp are not built yet.
      - ff_hot
 
 Each NMOS slave has its p-well on its anode and the two-transistor selector of ``switch_n`` on its
-deep n-well. Each PMOS slave has its n-well on its cathode.
+deep n-well. Each PMOS slave has its n-well on its cathode. A slave's start-up device shares its well
+and has its gate on the same terminal as its body.
 
 Steady bench
 ------------

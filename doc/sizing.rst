@@ -14,8 +14,8 @@ from scratch.
 Every device is sized at the drop row's point, 220 mV peak and 1.2 V storage, and at the corner
 where it has the least margin. The sizes file records that corner with each sized device. The
 driver, the selector and the ``switch_p`` pass device are taken from the targets as they stand. The
-pump's slaves have their own sizes (Pump switches), and ``switch_p`` stays the library's hand-sized
-PMOS switch.
+pump's slaves and their start-up devices have their own sizes (Pump switches, Start-up devices),
+and ``switch_p`` stays the library's hand-sized PMOS switch.
 
 Equations
 ---------
@@ -277,6 +277,43 @@ position. At D3P the pfet_01v8_lvt of L 0.35 um fits the band but leaks 11.6%, t
 L 0.35 um. No position needed the tracking drive that a switch outside its band would have asked
 for. The figures come from ``python -m rumpa.sizing`` on the tables of ``make tables``
 (``sizer.report["pump"]``).
+
+Start-up devices
+----------------
+
+Each slave has a start-up device of its own type, a dynamic-threshold diode with its gate and body on
+the slave's anode (NMOS) or cathode (PMOS) that carries the ladder while the drivers have no supply
+(``doc/cold_start.rst``). ``[startup]`` in ``design/targets.toml`` gives its target, 450 kohm at tt
+with 0.2 V from gate to source and 50 mV across. For each length of the pump's list the sizer takes
+the width that meets the target, or the widest whose off-state charge at ff_hot stays under the 1%
+bound of the slaves where that is narrower, with the reverse voltage of the solved ladder at its
+position. Of the lengths that meet the target it keeps the one of least gate area, and where none
+does, the one of least resistance.
+
+.. list-table:: Start-up devices, ``python -m rumpa.sizing`` (``sizer.report["startup"]``)
+   :header-rows: 1
+
+   * - Position
+     - Device
+     - W / L (um)
+     - Resistance at tt
+     - Off-state charge at ff_hot
+   * - D2N, D1N, D1P
+     - nfet_01v8_lvt
+     - 968.06 / 0.35
+     - 450 kohm
+     - 0.21%
+   * - D2P, D3P, D4P
+     - pfet_01v8_lvt
+     - 682.945 / 4
+     - 824 kohm, at the leakage bound
+     - 1.00%
+
+nfet_01v8_lvt meets the target at every length, with its leakage bound above 4600 um, and L 0.35 um
+has the least gate area. pfet_01v8_lvt leaks far more: the bound allows 2.5 um at L 0.35 um, 132 um
+at 1 um and 683 um at 4 um, for 1.73 Mohm, 1.12 Mohm and 824 kohm, so the PMOS start-up devices take
+L 4 um and stay above the target. The slave's pass device and its start-up device each hold the 1%
+bound on their own, as the plan's rule is for each idling device.
 
 Predictions against ngspice
 ---------------------------

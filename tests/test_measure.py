@@ -562,3 +562,113 @@ def test_irregular_cycles_count_one_turn_on_per_edge_through_both_levels(capsys,
 
     assert code == 0, err
     assert figures(out)["irregular_cycles"] == 0
+
+
+# the deck also writes x1p, which is on no well junction
+JUNCTION_NODES = ("vst", "ref", "x2p", "y1p", "x1n", "x2n", "y1n", "xdut.xd4n.xswitch.w",
+                  "xdut.xd3n.xswitch.w", "xdut.xd2n.w", "xdut.xd1n.w", "xdut.xd1p.w")
+COLDSTART_NODES = ("x1p", *JUNCTION_NODES)
+
+
+def write_coldstart(folder, nodes, time=None):
+    """A cold-start run from node voltages, with the log the deck prints, which has no window lines."""
+    time = PERIOD * np.arange(len(nodes["x1p"])) if time is None else time
+    write_raw(folder / "coldstart.raw", {"time": time, **{f"v({name})": wave for name, wave in nodes.items()}})
+    (folder / "run.log").write_text("vstore_v            =  1.831953e-01\nbench_cycles        =  2.000000e+02\n")
+
+
+def quiet_nodes():
+    """Anodes 0.3 V below their p-wells, and wells and PMOS cathodes at 0.5 V, over four time points."""
+    nodes = {name: np.full(4, 0.5) for name in COLDSTART_NODES}
+    for name in ("ref", "x1n", "x2n", "y1n"):
+        nodes[name] = np.full(4, 0.2)
+    return nodes
+
+
+def test_coldstart_well_bias_against_hand_calculation(capsys, tmp_path):
+    write_coldstart(tmp_path, {
+        "vst": np.array([0.0, 0.1, 0.2, 0.3]),
+        "ref": np.array([0.0, 0.56, 0.2, 0.0]),
+        "x1p": np.array([0.0, -0.5, 0.2, 0.3]),
+        "x2p": np.array([0.0, -0.007, 0.2, 0.4]),
+        "y1p": np.array([0.0, 0.1, -0.025, 0.3]),
+        "x1n": np.array([0.026, 0.2, 0.5, 0.6]),
+        "x2n": np.array([0.0, 0.45, -0.2, 0.6]),
+        "y1n": np.array([0.05, 0.15, 0.38, 0.2]),
+        "xdut.xd4n.xswitch.w": np.array([0.0, -0.012, 0.3, 0.5]),
+        "xdut.xd3n.xswitch.w": np.array([0.002, 0.4, 0.1, 0.9]),
+        "xdut.xd2n.w": np.array([0.1, 0.2, 0.3, 0.25]),
+        "xdut.xd1n.w": np.array([-0.004, 0.3, 0.6, 0.6]),
+        "xdut.xd1p.w": np.array([0.2, 0.5, 0.7, 0.8]),
+    })
+
+    code, out, err = measure(capsys, "coldstart", tmp_path)
+
+    assert code == 0, err
+    expected = {
+        "d4n_pwell": 12, "d4n_dnw": 12, "d3n_pwell": 50, "d3n_dnw": -2, "d2n_pwell": 80, "d2n_dnw": -100,
+        "d1n_pwell": 30, "d1n_dnw": 4, "d1p_pwell": 60, "d1p_dnw": -200, "d2p_dnw": 25, "d3p_dnw": 7, "d4p_dnw": 0,
+    }
+    values = figures(out)
+    assert values == pytest.approx({**{f"well_forward_mv_{name}": mv for name, mv in expected.items()},
+                                    "well_forward_mv": 80}, abs=1e-9)
+
+
+@pytest.mark.parametrize("pwell, cathode", [(0.03, 0.05), (0.05, 0.03)])
+def test_coldstart_worst_junction_is_the_greater(capsys, tmp_path, pwell, cathode):
+    nodes = quiet_nodes()
+    nodes["x1n"][1] = 0.5 + pwell
+    nodes["x2p"][2] = -cathode
+    write_coldstart(tmp_path, nodes)
+
+    code, out, err = measure(capsys, "coldstart", tmp_path)
+
+    assert code == 0, err
+    values = figures(out)
+    worst = "d1n_pwell" if pwell > cathode else "d3p_dnw"
+    assert values["well_forward_mv"] == pytest.approx(1000 * max(pwell, cathode), abs=1e-9)
+    assert values["well_forward_mv"] == values[f"well_forward_mv_{worst}"]
+
+
+@pytest.mark.parametrize("name", JUNCTION_NODES)
+def test_coldstart_missing_node_fails(capsys, tmp_path, name):
+    nodes = quiet_nodes()
+    del nodes[name]
+    write_coldstart(tmp_path, nodes)
+
+    code, out, err = measure(capsys, "coldstart", tmp_path)
+
+    assert code == 2
+    assert out == ""
+    assert f"no vector {name};" in err
+
+
+def remove_coldstart_raw(folder):
+    (folder / "coldstart.raw").unlink()
+
+
+def garble_coldstart_raw(folder):
+    (folder / "coldstart.raw").write_text("this is the deck's listing, not a raw file\n" * 20)
+
+
+def truncate_coldstart_raw(folder):
+    raw = folder / "coldstart.raw"
+    raw.write_bytes(raw.read_bytes()[: raw.stat().st_size * 2 // 3])
+
+
+@pytest.mark.parametrize("spoil, message", [
+    (remove_coldstart_raw, "coldstart.raw: no such raw file"),
+    (garble_coldstart_raw, "not a readable ngspice raw file"),
+    (truncate_coldstart_raw, "not a readable ngspice raw file"),
+])
+def test_coldstart_unreadable_raw_fails(capsys, tmp_path, spoil, message):
+    time = np.linspace(0, 6 * PERIOD, 1000)
+    write_coldstart(tmp_path, {name: 0.5 + 0 * time for name in COLDSTART_NODES}, time=time)
+    spoil(tmp_path)
+
+    code, out, err = measure(capsys, "coldstart", tmp_path)
+
+    assert code == 2
+    assert out == ""
+    assert err.startswith("rumpa: error:") and err.count("\n") == 1
+    assert message in err

@@ -97,10 +97,30 @@ def test_pump_wires_both_cells_and_every_slave_to_its_phase(tmp_path):
         assert instances[f"x{name}"] == [anode, cathode, f"gate_{name}", "VSS", f"slave_{name}"]
         gate = "gate_follower" if sizes[name]["model"].startswith("nfet") else "gate_inverter"
         assert instances[f"xgate_{name}"] == [f"phase_{phase}", f"gate_{name}", "VDDC", "VSS", gate]
-        _, (switch, *selectors) = cells[f"slave_{name}"]
+        _, (switch, startup, *selectors) = cells[f"slave_{name}"]
         width = netlist.number(sizes[name]["w"])
         assert f"w={width}" in switch and f"l={netlist.number(sizes[name]['l'])}" in switch
+        assert startup[0] == "xstart"
         assert len(selectors) == (2 if sizes[name]["model"].startswith("nfet") else 0)
+
+
+def test_start_up_device_is_a_diode_on_its_slaves_body_terminal(tmp_path):
+    netlist.emit(CASES / "sizes.toml", tmp_path)
+    cells = subcircuits((tmp_path / "pump.spice").read_text())
+    startups = tomllib.loads((CASES / "sizes.toml").read_text())["startup"]
+
+    # drain, gate, source and body: gate and body on the anode of an NMOS and the cathode of a PMOS,
+    # where the slave's own body sits
+    for name, size in startups.items():
+        _, lines = cells[f"slave_{name}"]
+        instances = {words[0]: words for words in lines}
+        terminals = instances["xstart"][1:5]
+        expected = ["K", "A", "A", "A"] if size["model"].startswith("nfet") else ["A", "K", "K", "K"]
+        assert terminals == expected, name
+        assert instances["xpass"][4] == expected[3], name
+        assert f"sky130_fd_pr__{size['model']}" in instances["xstart"]
+        assert f"w={netlist.number(size['w'])}" in instances["xstart"]
+        assert f"l={netlist.number(size['l'])}" in instances["xstart"]
 
 
 def test_command_writes_the_cells(tmp_path, capsys):
@@ -117,6 +137,7 @@ def test_command_writes_the_cells(tmp_path, capsys):
     ("w = 0.35\nl = 3000.0", "w = 0.5\nl = 3000.0", "a resistor must be res_xhigh_po"),
     ("[driver.gate_p]", "[driver.gate_pull_up]", "needs a size that is missing"),
     ("[pump.d3p]", "[pump.d3x]", "the pump template needs a size that is missing"),
+    ("[startup.d4p]", "[startup.d4x]", "the pump template needs a size that is missing"),
 ])
 def test_bad_sizes_fail(tmp_path, capsys, old, new, message):
     sizes = variant(tmp_path, old, new)

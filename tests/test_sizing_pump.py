@@ -184,12 +184,64 @@ def test_no_candidate_fits_fails(sized):
         edited(sizer, regular_only).size_slave("d1p", sizes["switch_n"]["pass"])
 
 
-def in_section(old, new):
-    """An edit of the [pump_switches] section's text alone."""
+@pytest.mark.parametrize("name", ["d2n", "d1n", "d1p"])
+def test_start_up_resistance_by_hand(sized, name):
+    sizer, sizes = sized
+    startup = sizer.targets["startup"]
+    chosen = sizes["startup"][name]
+    typical = next(corner for corner in sizer.spec.corners if corner.name == "tt")
+
+    # ID/W at the forward voltage on the gate and 50 mV across, the sizer's on-resistance point
+    density = sizer.table(chosen["model"], typical).at("id_w", chosen["l"], startup["forward"], 0.05)
+    resistance = 0.05 / (density * chosen["w"])
+
+    assert not sizer.report["startup"][name]["leakage_limited"]
+    assert chosen["model"] == startup["nmos"] and chosen["corner"] == "tt"
+    assert startup["resistance"] <= resistance < 1.001 * startup["resistance"]
+
+
+@pytest.mark.parametrize("name", ["d2p", "d3p", "d4p"])
+def test_start_up_width_stops_at_the_leakage_bound(sized, name):
+    sizer, sizes = sized
+    chosen = sizes["startup"][name]
+    bound = sizer.targets["pump_switches"]["leakage_share"]
+
+    assert sizer.report["startup"][name]["leakage_limited"]
+    assert chosen["model"] == sizer.targets["startup"]["pmos"]
+    assert sizer.off_charge_share(name, chosen["model"], chosen["l"], chosen["w"]) <= bound
+    assert sizer.off_charge_share(name, chosen["model"], chosen["l"], 1.001 * chosen["w"]) > bound
+
+
+@pytest.mark.parametrize("lengths", [[0.35, 0.5, 1.0], [1.0, 0.5, 0.35]])
+def test_start_up_takes_the_least_gate_area_in_either_order(sized, lengths):
+    sizer, sizes = sized
+
+    def edit(switches):
+        switches["lengths"] = lengths
+
+    size, report = edited(sizer, edit).size_startup("d2n", sizes["pump"]["d2n"])
+    assert size["l"] == 0.35
+    assert size["w"] == sizes["startup"]["d2n"]["w"]
+
+
+@pytest.mark.parametrize("lengths, length", [([1.0, 4.0], 4.0), ([4.0, 1.0], 4.0)])
+def test_start_up_under_the_bound_takes_the_least_resistance_in_either_order(sized, lengths, length):
+    sizer, sizes = sized
+
+    def edit(switches):
+        switches["lengths"] = lengths
+
+    size, report = edited(sizer, edit).size_startup("d3p", sizes["pump"]["d3p"])
+    assert size["l"] == length
+    assert report["leakage_limited"]
+
+
+def in_section(old, new, section="[pump_switches]"):
+    """An edit of one section's text alone."""
     def edit(text):
-        head, section = text.split("[pump_switches]")
-        assert old in section
-        return head + "[pump_switches]" + section.replace(old, new, 1)
+        head, body = text.split(section)
+        assert old in body
+        return head + section + body.replace(old, new, 1)
     return edit
 
 
@@ -213,6 +265,26 @@ def drop_line(start):
     (lambda text: text + "d6p = { phase =\n", "not valid TOML"),
 ])
 def test_bad_pump_switches_fail(tmp_path, edit, message):
+    path = tmp_path / "targets.toml"
+    path.write_text(edit(TARGETS.read_text()))
+
+    with pytest.raises(RumpaError, match=message):
+        read_targets(path)
+
+
+def startup_line(old, new):
+    return in_section(old, new, "[startup]")
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("[startup]", "[start]"), r"need a \[startup\] table"),
+    (startup_line("resistance = 450e3", "resistance = -450e3"), "resistance must be a positive number"),
+    (startup_line("forward = 0.2", 'forward = "low"'), "forward must be a positive number"),
+    (startup_line('nmos = "nfet_01v8_lvt"', 'nmos = "pfet_01v8_lvt"'), "nmos must name"),
+    (startup_line('pmos = "pfet_01v8_lvt"', 'pmos = "pfet_nokit"'), "pmos must name"),
+    (startup_line('nmos = "nfet_01v8_lvt"', 'nmos = "nfet_01v8_lvt"\nlength = 0.35'), "unknown entries length"),
+])
+def test_bad_startup_targets_fail(tmp_path, edit, message):
     path = tmp_path / "targets.toml"
     path.write_text(edit(TARGETS.read_text()))
 

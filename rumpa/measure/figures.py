@@ -14,6 +14,26 @@ HIGH = 0.7
 # the pass gate is on above half of its supply
 GATE_ON = 0.5
 
+VSS = "0"
+
+# well junctions as (name, p side, n side); the extracted netlist has no well diodes, so their bias
+# comes from node voltages
+JUNCTIONS = (
+    ("d4n_pwell", VSS, "xdut.xd4n.xswitch.w"),
+    ("d4n_dnw", VSS, "xdut.xd4n.xswitch.w"),
+    ("d3n_pwell", "x2n", "xdut.xd3n.xswitch.w"),
+    ("d3n_dnw", VSS, "xdut.xd3n.xswitch.w"),
+    ("d2n_pwell", "y1n", "xdut.xd2n.w"),
+    ("d2n_dnw", VSS, "xdut.xd2n.w"),
+    ("d1n_pwell", "x1n", "xdut.xd1n.w"),
+    ("d1n_dnw", VSS, "xdut.xd1n.w"),
+    ("d1p_pwell", "ref", "xdut.xd1p.w"),
+    ("d1p_dnw", VSS, "xdut.xd1p.w"),
+    ("d2p_dnw", VSS, "y1p"),
+    ("d3p_dnw", VSS, "x2p"),
+    ("d4p_dnw", VSS, "vst"),
+)
+
 
 def conduction(directory, bench, raw="conduction.raw"):
     """Forward drop and reverse share of each pass device and the worst of them, over both windows."""
@@ -68,6 +88,22 @@ def irregular_cycles(time, phase, start, end, period):
 def steady(directory, bench):
     """The pump's steady-state figures, as the conduction bench gives them for each of its switches."""
     return conduction(directory, bench, "steady.raw")
+
+
+def coldstart(directory, bench):
+    """Greatest forward bias of each well junction over the whole run in mV, and the greatest of them.
+    The run has no windows, so the bench is not used."""
+    path = directory / "coldstart.raw"
+    nodes = [node for _, *sides in JUNCTIONS for node in sides if node != VSS]
+    waves = read(path, list(dict.fromkeys(nodes)))
+    waves[VSS] = np.zeros_like(waves["time"])
+
+    # each junction, then the worst
+    figures = {}
+    for name, anode, cathode in JUNCTIONS:
+        figures[f"well_forward_mv_{name}"] = 1000 * float(np.max(waves[anode] - waves[cathode]))
+    figures["well_forward_mv"] = max(figures.values())
+    return figures
 
 
 def ceiling(directory, bench):

@@ -86,10 +86,11 @@ def design_options(parser):
 
 def read_targets(path):
     targets = read_toml(path, "design targets")
-    for section in ("pump", "pass", "selector", "comparator", "driver", "switch_p", "pump_switches"):
+    for section in ("pump", "pass", "selector", "comparator", "driver", "switch_p", "startup", "pump_switches"):
         if not isinstance(targets.get(section), dict):
             raise RumpaError(f"{path}: the design targets need a [{section}] table")
     check_pump_switches(path, targets["pump_switches"])
+    check_startup(path, targets["startup"])
     return targets
 
 
@@ -129,6 +130,21 @@ def check_pump_switches(path, switches):
             raise RumpaError(f"{where}: {name} has models {models!r}, not a list of {', '.join(gmid.DEVICES)}")
         if not isinstance(entry.get("idles"), bool):
             raise RumpaError(f"{where}: {name} has idles {entry.get('idles')!r}, not true or false")
+
+
+def check_startup(path, startup):
+    """Fails unless [startup] holds the forward voltage, the resistance target and a model for each type."""
+    where = f"{path}: [startup]"
+    unknown = sorted(set(startup) - {"forward", "resistance", "nmos", "pmos"})
+    if unknown:
+        raise RumpaError(f"{where}: unknown entries {', '.join(unknown)}")
+    for key in ("forward", "resistance"):
+        if not (number(startup.get(key)) and startup[key] > 0):
+            raise RumpaError(f"{where}: {key} must be a positive number, not {startup.get(key)!r}")
+    for kind in ("nmos", "pmos"):
+        model = startup.get(kind)
+        if not (isinstance(model, str) and model in gmid.DEVICES and model.startswith(kind[0])):
+            raise RumpaError(f"{where}: {kind} must name one of the tables' {kind[0]}fet devices, not {model!r}")
 
 
 def worst(values):
@@ -192,11 +208,13 @@ class Sizer:
         models = {targets["pass"]["model"], targets["comparator"]["input_model"], targets["comparator"]["load_model"],
                   "nfet_01v8", "pfet_01v8"}
         models.update(model for name in PUMP_POSITIONS for model in targets["pump_switches"][name]["models"])
+        models.update((targets["startup"]["nmos"], targets["startup"]["pmos"]))
         for corner in spec.corners:
             for model in models:
                 self.tables[(model, corner.table)] = load_table(tables, model, corner.table)
         self.report = {"worst_corner": {}}
         self.solves = {}
+        self.unit_shares = {}
 
     def table(self, model, corner):
         return self.tables[(model, corner.table)]
@@ -279,16 +297,19 @@ class Sizer:
         The reverse voltage is clipped to the tables' VDS grid, whose lowest point is 50 mV, so the
         leakage under 50 mV is read at 50 mV, which overstates it. While forward biased the switch
         conducts and counts nothing."""
-        table = self.table(model, self.fast_corner())
-        solved = self.solved
-        reverse = -solved.across(name.removeprefix("d"))
-        grid = table.axes[2]
-        density = np.array([table.at("id_w", length, 0.0, vds) for vds in np.clip(reverse, grid[0], grid[-1])])
-        leakage = np.where(reverse > 0, width * density, 0.0)
+        key = (name, model, length)
+        if key not in self.unit_shares:
+            table = self.table(model, self.fast_corner())
+            solved = self.solved
+            reverse = -solved.across(name.removeprefix("d"))
+            grid = table.axes[2]
+            density = np.array([table.at("id_w", length, 0.0, vds) for vds in np.clip(reverse, grid[0], grid[-1])])
+            leakage = np.where(reverse > 0, density, 0.0)
 
-        # both charges over the same whole cycles of the window
-        span = solved.time[-1] - solved.time[0]
-        return float(np.trapezoid(leakage, solved.time) / (solved.current * span))
+            # both charges over the same whole cycles of the window
+            span = solved.time[-1] - solved.time[0]
+            self.unit_shares[key] = float(np.trapezoid(leakage, solved.time) / (solved.current * span))
+        return width * self.unit_shares[key]
 
     def pump_candidate(self, name, model, length, sensed):
         """Width, corner ratios and spread of one model and length at a slave position. The width puts the
@@ -354,6 +375,51 @@ class Sizer:
         sizes, self.report["pump"] = {}, {}
         for name in PUMP_POSITIONS:
             sizes[name], self.report["pump"][name] = self.size_slave(name, pass_device)
+        return sizes
+
+    def size_startup(self, name, slave):
+        """The start-up device beside a slave: of the slave's type, gate and body on the slave's anode (NMOS)
+        or cathode (PMOS), so that it conducts as a dynamic-threshold diode while the drivers have no supply.
+
+        Each length of the pump's list gets the width that meets the resistance target at tt, or the widest
+        whose own off-state charge at ff stays under the leakage bound where that is narrower. Of the lengths
+        that meet the target the one of least gate area wins; where none does, the one of least resistance."""
+        startup = self.targets["startup"]
+        switches = self.targets["pump_switches"]
+        model = startup["nmos"] if slave["model"].startswith("nfet") else startup["pmos"]
+        typical = next((corner for corner in self.spec.corners if corner.table == "tt"), None)
+        if typical is None:
+            raise RumpaError("the specification has no tt corner for the start-up devices")
+
+        candidates = []
+        for length in map(float, switches["lengths"]):
+            resistance_width = self.resistance_width(typical, gate=startup["forward"], model=model, length=length)
+            target = resistance_width / startup["resistance"]
+            widest = switches["leakage_share"] / self.off_charge_share(name, model, length, 1.0)
+            width = min(target, widest)
+            fingers = max(1, math.ceil(width / switches["finger_width"] - 1e-9))
+
+            # fingers on the grid below the width, so that a width at the leakage bound stays under it
+            width = round(math.floor(width / fingers / GRID + 1e-9) * GRID * fingers, 3)
+            candidates.append({"model": model, "w": width, "l": length, "fingers": fingers,
+                               "resistance": resistance_width / width, "leakage_limited": widest < target,
+                               "leakage_share": self.off_charge_share(name, model, length, width)})
+        meeting = [candidate for candidate in candidates if not candidate["leakage_limited"]]
+        if meeting:
+            chosen = min(meeting, key=lambda candidate: candidate["w"] * candidate["l"])
+        else:
+            chosen = min(candidates, key=lambda candidate: candidate["resistance"])
+        if chosen["leakage_share"] > switches["leakage_share"]:
+            raise RumpaError(f"the start-up device at {name} leaks {100 * chosen['leakage_share']:.3f}% of the forward "
+                             f"charge at ff, over the {100 * switches['leakage_share']:g}% bound")
+
+        size = {"model": model, "w": chosen["w"], "l": chosen["l"], "fingers": chosen["fingers"], "corner": typical.name}
+        return size, chosen
+
+    def size_startups(self, slaves):
+        sizes, self.report["startup"] = {}, {}
+        for name in PUMP_POSITIONS:
+            sizes[name], self.report["startup"][name] = self.size_startup(name, slaves[name])
         return sizes
 
     # comparator
@@ -555,6 +621,7 @@ class Sizer:
         self.report["stages"] = count
         pass_device, resistance_widths = self.size_pass()
         pump = self.size_pump(pass_device)
+        startup = self.size_startups(pump)
         comparator_sizes = self.size_comparator(pass_device["w"], resistance_widths)
         selector = self.targets["selector"]
         return {
@@ -563,6 +630,7 @@ class Sizer:
             "comparator": comparator_sizes,
             "driver": {name: dict(device) for name, device in self.targets["driver"].items()},
             "pump": pump,
+            "startup": startup,
         }
 
 

@@ -130,3 +130,39 @@ fingers = 40
 model = "pfet_01v8_lvt"
 w = 12.5
 l = 0.5
+
+[startup.d2n]
+model = "nfet_01v8_lvt"
+w = 900.0
+l = 0.35
+fingers = 180
+
+[startup.d1n]
+model = "nfet_01v8_lvt"
+w = 900.0
+l = 0.35
+fingers = 180
+
+[startup.d1p]
+model = "nfet_01v8_lvt"
+w = 900.0
+l = 0.35
+fingers = 180
+
+[startup.d2p]
+model = "pfet_01v8_lvt"
+w = 600.0
+l = 4.0
+fingers = 120
+
+[startup.d3p]
+model = "pfet_01v8_lvt"
+w = 650.0
+l = 4.0
+fingers = 130
+
+[startup.d4p]
+model = "pfet_01v8_lvt"
+w = 700.0
+l = 4.0
+fingers = 140

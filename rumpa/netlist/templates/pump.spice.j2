@@ -4,9 +4,11 @@
 * {{ name | upper }} slave switch
 .subckt slave_{{ name }} A K G VSS
 {% if pass.model.startswith("nfet") %}xpass K G A A {{ device(pass) }}
+xstart K A A A {{ device(s.startup[name]) }}
 xsela W K A W {{ device(s.switch_n.selector) }}
 xselk W A K W {{ device(s.switch_n.selector) }}
 {% else %}xpass A G K K {{ device(pass) }}
+xstart A K K K {{ device(s.startup[name]) }}
 {% endif %}.ends slave_{{ name }}
 {% endfor %}
 

@@ -1,0 +1,243 @@
+Cold start
+==========
+
+Design
+------
+
+The pump starts from discharged capacitors with ``VDDC`` joined to ``VSTORE``, so its drivers have
+no supply until the ladder has charged the storage. Each of the six slaves has a start-up device
+beside its pass device, of the same type and in the same well. Its gate and body sit on the slave's
+anode for an NMOS slave and on its cathode for a PMOS slave, so it conducts as a dynamic-threshold
+diode at any supply, and in reverse it idles with its gate at its source like the pass device of
+D4P. The start-up devices need no release, and the active-diode cell keeps its six ports.
+
+.. list-table:: Start-up devices, sized by ``python -m rumpa.sizing`` (``doc/sizing.rst``, Start-up devices)
+   :header-rows: 1
+
+   * - Position
+     - Device
+     - W / L (um)
+     - Gate and body on
+   * - D2N, D1N, D1P
+     - nfet_01v8_lvt
+     - 968.06 / 0.35
+     - anode
+   * - D2P, D3P, D4P
+     - pfet_01v8_lvt
+     - 682.945 / 4
+     - cathode
+
+The active diodes D4N and D3N have no start-up device. Their pass gates rest at ``VSS`` while the
+drivers are unpowered, which for D4N is its anode.
+
+Cold-start bench
+----------------
+
+``benches/coldstart.sp`` drives the pump from the 250 ohm source with all eight capacitors at
+10 uF and discharged, and ``VDDC`` on the storage node. It prints ``vstore_v``, the storage voltage
+at the end of the window, and ``rumpa.measure coldstart`` prints the greatest forward bias of every
+well junction over the run from the node voltages, since the extracted netlist holds no well diodes.
+
+.. list-table:: Well junctions of the ``well_forward_bias`` row
+   :header-rows: 1
+
+   * - Junction
+     - Positions
+     - Forward bias
+   * - p-well on its deep n-well
+     - D4N, D3N, D2N, D1N, D1P
+     - anode less the max selector's output
+   * - deep n-well on the substrate
+     - D4N, D3N, D2N, D1N, D1P
+     - ``VSS`` less the max selector's output
+   * - n-well and deep n-well on the substrate
+     - D2P, D3P, D4P
+     - ``VSS`` less the cathode
+
+The row's limit is 100 mV. A junction's forward current is its saturation current times
+exp(V / (kT/q)) less one, which at 100 mV and 85 C is about 24 times its saturation current, the
+order of the reverse leakage that every well carries anyway. In the plan's case of 350 mV it is
+about 82 000 times.
+
+Window
+------
+
+The charge that the ladder needs to reach a given storage level scales with its capacitance, so the
+application's window of 2000 cycles at 100 uF becomes 200 cycles at 10 uF. The mapping was checked
+with ``signoff sim`` of the cold-start bench at 350 mV on the schematic of the final design, once
+with ``cstart=10u`` and once with ``cstart=100u`` (2000 cycles).
+
+.. list-table:: Storage at the end of the window, 350 mV, schematic
+   :header-rows: 1
+
+   * - Corner
+     - 10 uF, 200 cycles
+     - 100 uF, 2000 cycles
+     - Difference
+   * - tt
+     - 0.51887 V
+     - 0.51932 V
+     - 0.09%
+   * - ss_cold
+     - 0.078635 V
+     - 0.078749 V
+     - 0.14%
+
+At 1 uF and 20 cycles the passive pump read 25% under its 100 uF figure at tt (0.143 V against
+0.190 V), and 10 uF read 3.7% under it (0.183 V), so the bench uses 10 uF.
+
+Study
+-----
+
+Each configuration ran on the cold-start bench at 350 mV and 220 mV with ``signoff sim`` on a copy
+of the pump schematic edited for the configuration. The runs of the first four rows used 1 uF and
+20 cycles, before the window mapping above chose 10 uF.
+
+.. list-table:: Storage at the end of the window (V), 350 mV / 220 mV, schematic
+   :header-rows: 1
+
+   * - Configuration
+     - tt
+     - ss_cold
+     - ff_hot
+   * - passive, gates left to the unpowered drivers
+     - 0.143 / 0.0267
+     - 0.0091 / 0.00008
+     - 0.416 / 0.160
+   * - each pass gate wired to its anode (NMOS) or cathode (PMOS), no driver
+     - 0.224 / 0.0235
+     - 0.0171 / 0.00009
+     - 0.626 / 0.181
+   * - pull devices on each pass gate, a PMOS with its gate at ``VSS`` and an NMOS with its gate at
+       ``VSS``, 1 / 0.35 um nfet_01v8_lvt and pfet_01v8_lvt, not released
+     - 0.135 / 0.0206
+     - 0.0124 / 0.00012
+     - 0.513 / 0.141
+   * - start-up devices of 100 / 0.35 um beside all eight pass devices, PMOS at the PMOS positions
+     - 0.585 / 0.137
+     - 0.0656 / 0.00104
+     - not run
+   * - sized start-up devices beside the six slaves, 10 uF
+     - 0.519 / 0.0698
+     - 0.0786 / 0.00057
+     - 2.63 / 0.409
+
+The pull devices did no better than the passive pump. The pass devices are sized for the drop at
+full drive, D4N at 4.56 um and D2N at 8.41 um, so even wired as dynamic-threshold diodes they carry
+too little at a few hundred millivolts, and a pull device that works from the input swing alone
+moves a pass gate only in subthreshold. The start-up devices add the conduction that the window
+needs. With 100 / 0.35 um devices only at the six slaves the pump reached 0.542 V at tt (1 uF), and
+only inside the two cells 0.213 V, so the cells carry none.
+
+NMOS start-up devices at the PMOS positions as well, each in an isolated p-well on the anode, reached
+0.310 V at tt with 100 um, 0.432 V with 300 um, 0.511 V with 600 um and 0.574 V with 1000 um
+(10 uF). They leak little, but their p-well lies on the anode inside the PMOS slave's deep n-well on
+the cathode, a junction forward biased by the switch's own forward voltage with the substrate below
+it. PMOS start-up devices in the slave's own n-well avoid it. A pfet_01v8_lvt of 60 / 1 um there
+reached 0.501 V and one of 120 / 1 um 0.515 V at tt, with the NMOS positions at 1000 um. The sizer's
+PMOS start-up device is the widest under the leakage bound.
+
+At ff_hot and 350 mV the pump wakes within the window and reaches 2.63 V, above the 1.8 V device
+limit, because the clamp is not built yet.
+
+Attempts at ss_cold
+-------------------
+
+The row asks for 0.5 V from 350 mV in the window at every corner. At ss_cold it is out of reach.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Storage at the end of the window
+   * - 1
+     - pull devices on each pass gate (Study, third row)
+     - 0.0124 V at 1 uF
+   * - 2
+     - start-up devices of 100 / 0.35 um beside all eight pass devices
+     - 0.0656 V at 1 uF
+   * - 3
+     - start-up devices sized to 450 kohm at tt and 0.2 V, within the leakage bound
+     - 0.0786 V at 10 uF, 0.0787 V at 100 uF
+
+The plan's behavioural probe, with phase detectors that decide at any supply, reached 0.48 V only
+after 1 s at 1 uF at ss_cold, five windows. By the gm/ID tables (L 0.35 um, 50 mV across, body at
+the source), 1 nA per um takes 0.396 V of gate voltage on nfet_01v8_lvt at ss_cold against 0.278 V at
+tt, and 0.358 V on pfet_01v8_lvt against 0.091 V, while a 350 mV input shared by the stages of a
+discharged ladder leaves each switch less than that. The storage at ss_cold grew from 0.0124 V to
+0.0786 V over the three attempts, still a factor of six short, and on the PMOS side the leakage
+bound already sets the start-up devices' width.
+
+Well bias
+---------
+
+``rumpa.measure coldstart`` on the final design's runs above gave the following figures.
+
+.. list-table:: Greatest forward bias (mV), 350 mV / 220 mV, schematic
+   :header-rows: 1
+
+   * - Junction
+     - tt
+     - ss_cold
+     - ff_hot
+   * - D3P deep n-well on the substrate
+     - 326 / 219
+     - 347 / 220
+     - 292 / 216
+   * - worst NMOS junction
+     - 98.6 / 83.7 (D3N p-well)
+     - 94.9 / 74.5 (D3N p-well)
+     - 44.7 / 38.7 (D3N p-well)
+
+D3P's n-well and deep n-well are its cathode ``IN2P``, which swings by the input peak around
+``VSS`` while the ladder is discharged, so the row fails there. The NMOS wells stay within 100 mV
+because the max selectors follow the higher terminal. Their regular-Vt PMOS devices are in weak
+inversion at these swings, and each deep n-well drifts 33 to 92 mV below ``VSS``.
+
+Control waking
+--------------
+
+Between 0.6 and 0.8 V of ``VDDC`` the comparators wake (DR-15). The steady bench of ``doc/pump.rst``
+ran the final design with the storage and ``VDDC`` held at 0.6, 0.7 and 0.8 V
+(``signoff sim`` with ``--at vdd=0.6,0.7,0.8 --at vpeak=0.22,0.35``).
+
+.. list-table:: Worst reverse share, storage charge per cycle and irregular cycles of 80, schematic
+   :header-rows: 1
+
+   * - Point
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 0.6 V, 220 mV
+     - 20.0% (D3P), 0.094 nC, 80
+     - 100% (D3N), 0.0003 nC, 80
+     - 25.7% (D2P), 81.0 nC, 0
+   * - 0.6 V, 350 mV
+     - not settled
+     - not settled
+     - 22.6% (D2P), 225 nC, 0
+   * - 0.7 V, 220 mV
+     - 23.6% (D3P), 0.082 nC, 80
+     - 98.0% (D3P), 0.0005 nC, 80
+     - 19.2% (D2P), 100 nC, 0
+   * - 0.7 V, 350 mV
+     - 32.8% (D3N), 2.60 nC, 80
+     - 81.5% (D3N), 0.037 nC, 80
+     - 16.8% (D2P), 261 nC, 0
+   * - 0.8 V, 220 mV
+     - 13.0% (D4P), 80.0 nC, 0
+     - 99.2% (D3P), 0.002 nC, 80
+     - 9.47% (D2P), 111 nC, 0
+   * - 0.8 V, 350 mV
+     - 13.8% (D2P), 230 nC, 0
+     - 40.6% (D3N), 0.022 nC, 80
+     - 10.7% (D2P), 290 nC, 0
+
+Where the comparators wait, at ss_cold and at tt up to 0.7 V, the switches conduct passively and the
+ladder moves almost no charge into a storage held that high, so the share compares leakage with a
+forward charge near zero. Where they decide, D2P and D4P, the slaves of phase t, conduct backwards
+by 9.5 to 25.7%. The band of DR-12 holds each slave's resistance against its sensed switch's only at
+the storage level of the sizing, and these slaves behave as DR-12's slaves that are stronger than
+their sensed switch. No run of the ratios at these supplies was made to confirm it. The pump's
+reverse charge during wake-up stays open as ``rumpa:wake_reverse_charge``.
