@@ -86,6 +86,46 @@ with ``cstart=10u`` and once with ``cstart=100u`` (2000 cycles).
 At 1 uF and 20 cycles the passive pump read 25% under its 100 uF figure at tt (0.143 V against
 0.190 V), and 10 uF read 3.7% under it (0.183 V), so the bench uses 10 uF.
 
+Results
+-------
+
+``signoff run signoff/pump.toml`` measured the rows on the schematic. At ff_hot and 350 mV the pump
+wakes within the window and reaches 2.63 V, above the 1.8 V device limit, because the clamp is not
+built yet.
+
+.. list-table:: Cold-start rows, schematic
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - ``cold_start``, 350 mV
+     - 0.519 V
+     - 0.0786 V
+     - 2.63 V
+     - 0.5 V or more
+   * - ``cold_start_220mv`` (stretch), 220 mV
+     - 0.0698 V
+     - 0.00057 V
+     - 0.409 V
+     - 0.5 V or more
+   * - ``well_forward_bias``, 350 mV
+     - 326 mV
+     - 347 mV
+     - 292 mV
+     - 100 mV or less
+   * - ``well_forward_bias``, 220 mV
+     - 219 mV
+     - 220 mV
+     - 216 mV
+     - 100 mV or less
+
+Each run is 200 cycles at a 20 us print step. In the same sign-off run on eight cores a run took 68
+to 83 s, except at ff_hot and 350 mV, where the pump switches actively for most of the window with
+up to 7700 time points a cycle and the run took 1731 s. The bench allows 60 minutes a run.
+
 Study
 -----
 
@@ -122,12 +162,17 @@ of the pump schematic edited for the configuration. The runs of the first four r
      - 0.0786 / 0.00057
      - 2.63 / 0.409
 
-The pull devices did no better than the passive pump. The pass devices are sized for the drop at
-full drive, D4N at 4.56 um and D2N at 8.41 um, so even wired as dynamic-threshold diodes they carry
-too little at a few hundred millivolts, and a pull device that works from the input swing alone
-moves a pass gate only in subthreshold. The start-up devices add the conduction that the window
-needs. With 100 / 0.35 um devices only at the six slaves the pump reached 0.542 V at tt (1 uF), and
-only inside the two cells 0.213 V, so the cells carry none.
+The pull devices did no better than the passive pump at tt (0.135 V against 0.143 V) and little
+better at ss_cold (0.0124 V against 0.0091 V). The pass devices are sized for the drop at full drive,
+D4N at 4.56 um and D2N at 8.41 um, so even wired as dynamic-threshold diodes they carry too little at
+a few hundred millivolts, and a pull device that works from the input swing alone moves a pass gate
+only in subthreshold. The start-up devices add the conduction that the window needs. With
+100 / 0.35 um devices only at the six slaves the pump reached 0.542 V at tt (1 uF), and with them
+only inside the two cells 0.213 V. On top of NMOS start-up devices of 1000 um at the slaves, one of
+100 / 0.35 um inside each cell raised the storage at tt from 0.574 V to 0.611 V (10 uF). The cells
+have none in this design, since the slaves alone meet the row at tt. A device inside ``switch_n``
+would change the signed-off cell's layout, and the layout rule script allows each deep n-well one
+pass device.
 
 NMOS start-up devices at the PMOS positions as well, each in an isolated p-well on the anode, reached
 0.310 V at tt with 100 um, 0.432 V with 300 um, 0.511 V with 600 um and 0.574 V with 1000 um
@@ -137,8 +182,6 @@ it. PMOS start-up devices in the slave's own n-well avoid it. A pfet_01v8_lvt of
 reached 0.501 V and one of 120 / 1 um 0.515 V at tt, with the NMOS positions at 1000 um. The sizer's
 PMOS start-up device is the widest under the leakage bound.
 
-At ff_hot and 350 mV the pump wakes within the window and reaches 2.63 V, above the 1.8 V device
-limit, because the clamp is not built yet.
 
 Attempts at ss_cold
 -------------------

@@ -103,7 +103,7 @@ Findings DR-1 to DR-11
        never switch there.
      - high
      - Pull devices released by phase activity, and the cold-start study first at ss_cold. The
-       study found that pull devices on the pass gates gain nothing, and put a start-up device
+       study found that pull devices on the pass gates gain little, and put a start-up device
        beside each slave instead, which needs no release.
      - The study and its three attempts at ss_cold (``doc/cold_start.rst``) and ``pump:spec:cold_start``
        on the schematic at every corner: 0.519 V at tt, 2.63 V at ff_hot and 0.0786 V at ss_cold,
@@ -193,7 +193,7 @@ Findings DR-12 to DR-14
      - The pump sizer (``doc/sizing.rst``, Pump switches):
        ``tests/test_sizing_pump.py``, whose band cases move each edge a hair inside the chosen
        position's ratios, and the steady bench's reverse share of every position on the schematic,
-       4.19% at worst (``doc/pump.rst``); ``pump:spec:reverse_charge`` stays pending until the pump
+       4.16% at worst (``doc/pump.rst``); ``pump:spec:reverse_charge`` stays pending until the pump
        is laid out.
    * - DR-13
      - A regular-Vt PMOS at D3P needs some 19 mm of width at ss_cold, since its drive there is below
@@ -202,8 +202,8 @@ Findings DR-12 to DR-14
      - pfet_01v8_lvt of a longer channel, the sizer choosing model and length per position under the
        leakage bound.
      - The pump sizer's choice of L 2 um at D3P and its leakage cases in
-       ``tests/test_sizing_pump.py``; D3P's reverse share on the schematic at ff_hot, 1.04% at
-       220 mV and 1.77% at 400 mV (``doc/pump.rst``).
+       ``tests/test_sizing_pump.py``; D3P's reverse share on the schematic at ff_hot, 1.82% at
+       220 mV and 1.87% at 400 mV with its start-up device (``doc/pump.rst``).
    * - DR-14
      - A ladder with both active diodes ran 25 times slower than with one.
      - high

@@ -164,67 +164,67 @@ row at both inputs at every corner.
      - ss_cold 400 mV
      - ff_hot 400 mV
    * - D1P
-     - 12.3 / 0.22
-     - 13.7 / 0.002
-     - 11.9 / 1.05
-     - 39.9 / 2.59
+     - 12.3 / 0.23
+     - 13.7 / 0.003
+     - 11.9 / 1.25
+     - 39.9 / 2.58
      - 40.7 / 0.92
-     - 39.6 / 4.19
+     - 39.6 / 4.16
    * - D2P
-     - 24.3 / 0.003
+     - 24.3 / 0.005
      - 29.2 / 0.003
-     - 22.4 / 0.10
+     - 22.4 / 0.89
      - 82.7 / 0.58
-     - 93.5 / 0.10
-     - 77.4 / 1.22
+     - 93.5 / 0.100
+     - 77.2 / 1.40
    * - D3P
-     - 14.5 / 0.002
+     - 14.5 / 0.004
      - 20.4 / 0.001
-     - 13.0 / 1.04
-     - 51.4 / 0.05
+     - 13.0 / 1.82
+     - 51.4 / 0.046
      - 72.1 / 0.0004
-     - 46.2 / 1.77
+     - 46.1 / 1.87
    * - D4P
-     - 26.2 / 0.001
+     - 26.2 / 0.004
      - 26.5 / 0.000
-     - 26.2 / 0.46
+     - 26.2 / 1.24
      - 89.4 / 0.16
      - 91.0 / 0.26
-     - 88.8 / 0.25
+     - 88.4 / 0.41
    * - D1N
-     - 21.9 / 0.06
+     - 21.9 / 0.060
      - 28.3 / 0.006
-     - 20.4 / 0.44
+     - 20.3 / 0.64
      - 80.2 / 0.86
      - 110.3 / 0.002
-     - 73.1 / 2.39
+     - 72.9 / 2.50
    * - D2N
-     - 15.2 / 0.003
+     - 15.2 / 0.007
      - 14.0 / 0.006
-     - 16.0 / 0.003
-     - 50.0 / 0.05
+     - 15.9 / 0.21
+     - 50.0 / 0.047
      - 46.7 / 0.007
-     - 52.4 / 0.16
+     - 52.3 / 0.19
    * - D3N
      - 27.8 / 0.004
      - 26.4 / 0.007
-     - 28.6 / 0.004
-     - 98.8 / 0.001
+     - 28.5 / 0.004
+     - 98.8 / 0.0009
      - 100.4 / 0.002
-     - 99.5 / 0.001
+     - 99.3 / 0.001
    * - D4N
-     - 15.7 / 0.001
-     - 13.8 / 0.004
-     - 16.4 / 0.001
-     - 56.6 / 0.000
+     - 15.7 / 0.0010
+     - 13.8 / 0.005
+     - 16.3 / 0.0008
+     - 56.6 / 0.0002
      - 48.5 / 0.004
-     - 61.5 / 0.000
+     - 61.5 / 0.0003
 
 The drop row is set at 220 mV only; the drops at 400 mV are printed for reference. ``signoff run
 signoff/pump.toml`` repeated these rows and ran the ten mismatch samples at tt, 220 mV and 1.2 V:
-28.08 mV and 0.564% at worst.
+28.08 mV and 0.554% at worst.
 
-.. list-table:: Processor time of one run, one core, schematic
+.. list-table:: Time of one run, one core, schematic
    :header-rows: 1
 
    * - Point
@@ -232,21 +232,24 @@ signoff/pump.toml`` repeated these rows and ran the ten mismatch samples at tt, 
      - ss_cold
      - ff_hot
    * - 220 mV, 1.2 V
-     - 84 s
-     - 211 s
-     - 67 s
+     - 97 s
+     - 273 s
+     - 65 s
    * - 400 mV, 1.2 V
-     - 208 s
-     - 345 s
-     - 105 s
+     - 263 s
+     - 440 s
+     - 147 s
    * - 350 mV, 1.5 V (efficiency rows)
-     - 310 s
-     - 526 s
-     - 119 s
+     - 393 s
+     - 649 s
+     - 167 s
 
 Each run is 150 cycles: 30 at a tenth of the capacitance, 40 settle and two windows of 40. The times
-come from the same ``signoff run`` on eight cores. The whole run took 45 processor minutes, over the
-pump's share of the CI budget (issue of pump power and CI timing).
+are the wall time of each run in the ``signoff run signoff/pump.toml`` of the cold-start issue on
+eight cores, with a CI run sharing the machine for its second half, so they read high. Without that
+load the same rows of the design before the start-up devices took 67 to 526 s. The whole run,
+cold-start bench included, took 85 processor minutes and 29 minutes on eight cores, over the pump's
+share of the CI budget (issue of pump power and CI timing).
 
 Phase-end chatter
 -----------------
