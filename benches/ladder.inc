@@ -1,5 +1,5 @@
 * four-stage full-wave ladder, storage held at vdd, capacitors at the ideal-switch levels
-.param period=10m ron=450 eps=10u c=100u
+.param period=10m ron=450 eps=10u c=100u source=250
 
 * Trapezoidal integration rings in the sensed anode current at steps of 20 us and reads the reverse
 * share a third high, so the benches integrate with Gear's method.
@@ -8,7 +8,7 @@
 * source and storage
 vstore vst 0 {vdd}
 vsrc in0 ref sin(0 {vpeak} {1/period})
-rsrc in0 in 250
+rsrc in0 in {source}
 vinh inh 0 0
 
 * capacitors, each with a zero-volt source that senses its current into the node it charges

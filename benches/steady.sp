@@ -8,6 +8,12 @@
 vddc vddc 0 pwl(0 0 40u {vdd})
 xdut x1p x2p x1n x2n y1p y1n ref vst vddc 0 clockb clockt pump
 
+* the same source into its matched load, the reference of the efficiency
+vmatch match0 0 sin(0 {vpeak} {1/period})
+rmatchsource match0 match {source}
+rmatch match 0 {source}
+.csparam match_ohms={source}
+
 .tran {step} {(settle+2*window)*period} uic
 .meas tran bench_period find par('period') at=1m
 .meas tran bench_settle find par('settle') at=1m
@@ -38,10 +44,14 @@ let vf_d3n = v(x2n) - v(y1n)
 let vf_d4n = -v(x2n)
 
 let istore = i(vstore)
+
+* power into the held storage with VDDC tied to it, and power into the matched load
+let pharvest = v(vst) * i(vstore) + v(vddc) * i(vddc)
+let pmatched = v(match) * v(match) / match_ohms
 let phase = v(clockb) / v(vddc)
 settype notype i_d1p i_d2p i_d3p i_d4p i_d1n i_d2n i_d3n i_d4n
-settype notype vf_d1p vf_d2p vf_d3p vf_d4p vf_d1n vf_d2n vf_d3n vf_d4n istore phase
-write steady.raw i_d1p i_d2p i_d3p i_d4p i_d1n i_d2n i_d3n i_d4n vf_d1p vf_d2p vf_d3p vf_d4p vf_d1n vf_d2n vf_d3n vf_d4n istore phase
+settype notype vf_d1p vf_d2p vf_d3p vf_d4p vf_d1n vf_d2n vf_d3n vf_d4n istore phase pharvest pmatched
+write steady.raw i_d1p i_d2p i_d3p i_d4p i_d1n i_d2n i_d3n i_d4n vf_d1p vf_d2p vf_d3p vf_d4p vf_d1n vf_d2n vf_d3n vf_d4n istore phase pharvest pmatched
 * batch mode runs the deck's .tran once more after this block unless it quits
 quit
 .endc

@@ -81,8 +81,10 @@ Findings DR-1 to DR-11
      - high
      - A referenced shunt clamp budgeted in power and area, with every load that is not pump charge
        on VDDC.
-     - Not built: ``pump:spec:storage_clamp``, ``pump:spec:device_voltage``,
-       ``pump:spec:quiescent_power``.
+     - ``pump:spec:active_power`` and ``pump:spec:quiescent_power`` on the schematic with every load
+       but pump charge on VDDC and the storage source's power in the quiescent figure (0.59 and
+       0.56 uW at worst, ``doc/pump.rst``); the clamp is not built: ``pump:spec:storage_clamp``,
+       ``pump:spec:device_voltage``.
    * - DR-7
      - D4P sees the storage voltage plus a drop, which reaches the device limit at 1.8 V storage.
      - high
@@ -126,8 +128,9 @@ Findings DR-1 to DR-11
      - medium
      - Models load in 0.5 s with the sign-off header, and the first pump bench measures its run time.
      - The cell benches' cycle counts and processor seconds on the RC-extracted netlist are recorded
-       in ``doc/active_diode.rst``, with CI timed on two cores; the pump bench stands as
-       ``pump:spec:efficiency``.
+       in ``doc/active_diode.rst``, with CI timed on two cores; the pump benches' run times are in
+       ``doc/pump.rst`` and ``doc/cold_start.rst``, and CI with both blocks is not yet timed on two
+       cores.
 
 Cases SR-1 to SR-3
 ------------------
@@ -169,8 +172,9 @@ Each case was run on the shortest bench that shows it.
      - The pump's ``quiescent_uw`` adds the mean power that the storage source delivers, with the
        ladder settled at zero input. ``rumpa.measure power`` adds the vector ``pstore`` when a
        bench writes it.
-     - ``tests/test_measure.py::test_power_against_supplies_into_resistors``; the pump bench stands
-       as ``pump:spec:quiescent_power``.
+     - ``tests/test_measure.py::test_power_against_supplies_into_resistors``; the pump's power bench
+       (``benches/pump_power.sp``) writes ``pstore`` at zero input, and ``pump:spec:quiescent_power``
+       is met on the schematic but at ss_cold and 400 mV, where the bench gives no value.
 
 Findings DR-12 to DR-14
 -----------------------

@@ -251,6 +251,52 @@ load the same rows of the design before the start-up devices took 67 to 526 s. T
 cold-start bench included, took 85 processor minutes and 29 minutes on eight cores, over the pump's
 share of the CI budget (issue of pump power and CI timing).
 
+Power and efficiency
+--------------------
+
+``benches/pump_power.sp`` holds ``VDDC`` and the storage apart at the row's ``vdd`` and runs the
+steady bench's ladder twice, with the input running and at zero. ``active_uw`` is the mean power into
+``VDDC`` over the two windows. ``quiescent_uw`` adds the mean power that the storage source delivers
+into ``VSTORE`` at zero input, since the idle ladder leaks the held storage back (SR-3).
+``rumpa.measure power`` reports both, as for the cell.
+
+The steady bench also drives a copy of the source into a 250 ohm load. ``efficiency_pct`` is the mean
+power into the held storage with ``VDDC`` tied to it, that is the storage source's power less the
+control's, over the mean power into that matched load, both over the two windows (equation (2) of
+the reference design, Section III.A). A unit test runs the bench's matched-load lines alone and holds
+their power to V_peak^2 / (8 R_s), 61.25 uW at 350 mV.
+
+.. list-table:: Power and efficiency at 1.5 V storage, schematic, ``signoff sim`` of the ``power``
+   and ``steady`` benches
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - ``active_uw``, 220 mV / 400 mV
+     - 0.351 / 0.369
+     - 0.229 / no value
+     - 0.559 / 0.586
+     - 1 or less
+   * - ``quiescent_uw``, 220 mV / 400 mV
+     - 0.281 / 0.283
+     - 0.146 / no value
+     - 0.558 / 0.544
+     - 1 or less
+   * - ``efficiency_pct``, 350 mV
+     - 61.1
+     - 62.8
+     - 59.5
+     - 35 or more, 50 as a stretch
+
+At ss_cold, 400 mV and 1.5 V ngspice stops the power bench with a time step too small, in the
+tenth-capacitance prerun at print steps of 10 and 20 us and in the main run at 25 us, so that point
+gives no value. The efficiency run at 350 mV and 1.5 V also printed every position's reverse share,
+and D1P reached 5.27% at ff_hot and 4.63% at tt there, over the 5% that the locked row holds at 1.2 V
+storage. That point lies outside the row and stands as ``rumpa:reverse_charge_1v5``.
+
 Phase-end chatter
 -----------------
 

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from rumpa import spice
 from rumpa.measure.__main__ import main
 from rumpa.measure.waveform import forward
 
@@ -107,10 +108,12 @@ def ramp(time, spread):
     return AMPLITUDE * (1 + slope * time / PERIOD)
 
 
-def write_conduction(folder, devices, istore=None, time=None, raw="conduction.raw"):
-    """A synthetic conduction run; devices maps each name to its resistance and reverse share."""
+def write_conduction(folder, devices, istore=None, time=None, raw="conduction.raw", extra=None):
+    """A synthetic conduction run; devices maps each name to its resistance and reverse share, and extra
+    gives more vectors as functions of time."""
     time = grid() if time is None else time
     columns = {"time": time, "i(istore)": half_wave(time) if istore is None else istore}
+    columns.update({name: wave(time) for name, wave in (extra or {}).items()})
     for name, (resistance, reverse) in devices.items():
         current = half_wave(time, reverse)
         columns[f"i(i_{name})"] = current
@@ -209,10 +212,16 @@ def test_worst_device_is_the_greater(capsys, tmp_path, names):
     assert values["reverse_pct"] == values[f"reverse_pct_{leaky}"]
 
 
+# 48.98% of a 350 mV peak's matched power, 0.35**2 / (8 * 250) = 61.25 uW; each wave's ripple averages
+# out over whole cycles
+HARVEST = {"pharvest": lambda time: 30e-6 + 5e-6 * np.sin(2 * np.pi * time / PERIOD),
+           "pmatched": lambda time: 61.25e-6 * (1 - np.cos(4 * np.pi * time / PERIOD))}
+
+
 def test_steady_reports_every_pump_position_and_the_worst(capsys, tmp_path):
     positions = {"d1p": (20, 0.0), "d2p": (60, 0.0), "d3p": (30, 0.02), "d4p": (40, 0.0),
                  "d1n": (25, 0.0), "d2n": (35, 0.0), "d3n": (45, 0.005), "d4n": (15, 0.0)}
-    write_conduction(tmp_path, positions, raw="steady.raw")
+    write_conduction(tmp_path, positions, raw="steady.raw", extra=HARVEST)
 
     code, out, err = measure(capsys, "steady", tmp_path)
 
@@ -223,6 +232,45 @@ def test_steady_reports_every_pump_position_and_the_worst(capsys, tmp_path):
         assert values[f"reverse_pct_{name}"] == pytest.approx(100 * reverse, rel=1e-3, abs=1e-9)
     assert values["drop_mv"] == values["drop_mv_d2p"]
     assert values["reverse_pct"] == values["reverse_pct_d3p"]
+    assert values["efficiency_pct"] == pytest.approx(100 * 30 / 61.25, rel=1e-4)
+
+
+@pytest.mark.parametrize("missing", ["pharvest", "pmatched"])
+def test_steady_without_a_power_vector_fails(capsys, tmp_path, missing):
+    extra = {name: wave for name, wave in HARVEST.items() if name != missing}
+    write_conduction(tmp_path, {"d4n": (15, 0.0)}, raw="steady.raw", extra=extra)
+
+    code, out, err = measure(capsys, "steady", tmp_path)
+
+    assert code == 2
+    assert out == ""
+    assert f"no vector {missing}" in err
+
+
+def test_steady_with_a_dead_matched_load_fails(capsys, tmp_path):
+    extra = {"pharvest": HARVEST["pharvest"], "pmatched": lambda time: 0 * time}
+    write_conduction(tmp_path, {"d4n": (15, 0.0)}, raw="steady.raw", extra=extra)
+
+    code, out, err = measure(capsys, "steady", tmp_path)
+
+    assert code == 2
+    assert "the matched load takes 0 W" in err
+
+
+def test_matched_load_against_peak_squared_over_eight_source_resistances(tmp_path):
+    """The steady bench's own matched-load lines, run alone, against V_peak^2 / (8 R_s)."""
+    bench = (Path(__file__).resolve().parents[1] / "benches" / "steady.sp").read_text()
+    lines = [line for line in bench.splitlines() if line.split()[:1] in (["vmatch"], ["rmatchsource"], ["rmatch"])]
+    assert len(lines) == 3
+    deck = "\n".join([
+        "* matched load", ".param vpeak=0.35 period=10m source=250", *lines,
+        ".tran 10u 40m", ".meas tran matched avg par('v(match)*v(match)/source') from=0 to=40m",
+        ".control", "run", "quit", ".endc", ".end", ""])
+
+    output = spice.run(tmp_path, "matched", deck)
+
+    matched = float(re.search(r"^matched\s*=\s*(\S+)", output, re.MULTILINE).group(1))
+    assert matched == pytest.approx(0.35**2 / (8 * 250), rel=2e-3)
 
 
 def test_steady_reads_no_other_bench_raw(capsys, tmp_path):

@@ -86,8 +86,18 @@ def irregular_cycles(time, phase, start, end, period):
 
 
 def steady(directory, bench):
-    """The pump's steady-state figures, as the conduction bench gives them for each of its switches."""
-    return conduction(directory, bench, "steady.raw")
+    """The pump's steady-state figures, as the conduction bench gives them for each of its switches, and
+    the efficiency: mean power into the held storage, with the control paid from it, over mean power
+    that the same source gives its matched load, over both windows."""
+    figures = conduction(directory, bench, "steady.raw")
+    path = directory / "steady.raw"
+    waves = read(path, ["pharvest", "pmatched"])
+    start, _, end = span(path, waves["time"], bench)
+    matched = mean(waves["time"], waves["pmatched"], start, end)
+    if matched <= 0:
+        raise RumpaError(f"{path}: the matched load takes {matched:.6g} W, so the efficiency has no reference")
+    figures["efficiency_pct"] = 100 * mean(waves["time"], waves["pharvest"], start, end) / matched
+    return figures
 
 
 def coldstart(directory, bench):
