@@ -291,6 +291,10 @@ their power to V_peak^2 / (8 R_s), 61.25 uW at 350 mV.
      - 59.5
      - 35 or more, 50 as a stretch
 
+A power run is two runs of 150 cycles each, as the steady bench counts them. One run of
+``signoff sim`` took 115 and 441 s at tt (220 and 400 mV), 371 s at ss_cold (220 mV) and 111 and
+224 s at ff_hot, on eight cores shared with other runs.
+
 At ss_cold, 400 mV and 1.5 V ngspice stops the power bench with a time step too small, in the
 tenth-capacitance prerun at print steps of 10 and 20 us and in the main run at 25 us, so that point
 gives no value. The efficiency run at 350 mV and 1.5 V also printed every position's reverse share,
