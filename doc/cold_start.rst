@@ -56,7 +56,7 @@ well junction over the run from the node voltages, since the extracted netlist h
 
 The row's limit is 100 mV. A junction's forward current is its saturation current times
 exp(V / (kT/q)) less one, which at 100 mV and 85 C is about 24 times its saturation current, the
-order of the reverse leakage that every well carries anyway. In the plan's case of 350 mV it is
+order of the reverse leakage that every well carries anyway. In the 350 mV case of DR-5 it is
 about 82 000 times.
 
 Window
@@ -204,13 +204,13 @@ The row asks for 0.5 V from 350 mV in the window at every corner. At ss_cold it 
      - start-up devices sized to 450 kohm at tt and 0.2 V, within the leakage bound
      - 0.0786 V at 10 uF, 0.0787 V at 100 uF
 
-The plan's behavioural probe, with phase detectors that decide at any supply, reached 0.48 V only
-after 1 s at 1 uF at ss_cold, five windows. By the gm/ID tables (L 0.35 um, 50 mV across, body at
-the source), 1 nA per um takes 0.396 V of gate voltage on nfet_01v8_lvt at ss_cold against 0.278 V at
-tt, and 0.358 V on pfet_01v8_lvt against 0.091 V, while a 350 mV input shared by the stages of a
-discharged ladder leaves each switch less than that. The storage at ss_cold grew from 0.0124 V to
-0.0786 V over the three attempts, still a factor of six short, and on the PMOS side the leakage
-bound already sets the start-up devices' width.
+The behavioural probe that rated the cold-start risk before design work, with phase detectors that
+decide at any supply, reached 0.48 V only after 1 s at 1 uF at ss_cold, five windows. By the gm/ID
+tables (L 0.35 um, 50 mV across, body at the source), 1 nA per um takes 0.396 V of gate voltage on
+nfet_01v8_lvt at ss_cold against 0.278 V at tt, and 0.358 V on pfet_01v8_lvt against 0.091 V, while
+a 350 mV input shared by the stages of a discharged ladder leaves each switch less than that. The
+storage at ss_cold grew from 0.0124 V to 0.0786 V over the three attempts, still a factor of six
+short, and on the PMOS side the leakage bound already sets the start-up devices' width.
 
 Well bias
 ---------

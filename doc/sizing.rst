@@ -313,7 +313,7 @@ nfet_01v8_lvt meets the target at every length, with its leakage bound above 460
 has the least gate area. pfet_01v8_lvt leaks far more: the bound allows 2.5 um at L 0.35 um, 132 um
 at 1 um and 683 um at 4 um, for 1.73 Mohm, 1.12 Mohm and 824 kohm, so the PMOS start-up devices take
 L 4 um and stay above the target. The slave's pass device and its start-up device each hold the 1%
-bound on their own, as the plan's rule is for each idling device.
+bound on their own, since the leakage rule of DR-3 holds for each idling device.
 
 Predictions against ngspice
 ---------------------------
