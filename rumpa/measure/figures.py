@@ -35,10 +35,14 @@ JUNCTIONS = (
 )
 
 
-def conduction(directory, bench, raw="conduction.raw"):
+def conduction(directory, bench):
     """Forward drop and reverse share of each pass device and the worst of them, over both windows."""
-    path = directory / raw
-    waves = read(path, ["istore"])
+    path = directory / "conduction.raw"
+    return switching(path, read(path, ["istore"]), bench)
+
+
+def switching(path, waves, bench):
+    """The conduction figures of one run's vectors."""
     names = devices(path, waves)
     storage, spread = storage_charge(path, waves, bench)
     start, _, end = span(path, waves["time"], bench)
@@ -89,9 +93,9 @@ def steady(directory, bench):
     """The pump's steady-state figures, as the conduction bench gives them for each of its switches, and
     the efficiency: mean power into the held storage, with the control paid from it, over mean power
     that the same source gives its matched load, over both windows."""
-    figures = conduction(directory, bench, "steady.raw")
     path = directory / "steady.raw"
-    waves = read(path, ["pharvest", "pmatched"])
+    waves = read(path, ["istore", "pharvest", "pmatched"])
+    figures = switching(path, waves, bench)
     start, _, end = span(path, waves["time"], bench)
     matched = mean(waves["time"], waves["pmatched"], start, end)
     if matched <= 0:
