@@ -3,7 +3,7 @@ export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
 BLOCKS := active_diode pump
 
-.PHONY: all venv tables sizes design netlists layouts lef views check-prediction check-layout-rules check-antennas signoff test unit clean
+.PHONY: all venv tables sizes design netlists layouts lef views margins check-prediction check-layout-rules check-antennas signoff test unit clean
 
 all: signoff
 
@@ -57,7 +57,14 @@ lef: layouts
 views: lef
 	cp build/lef/active_diode.lef views/active_diode.lef
 
-signoff: tables netlists layouts lef
+# the sign-off goals that hold each short form's measured difference from its long form as margin
+margins: venv
+	$(PYTHON) -m rumpa.checks.short_forms goals signoff/active_diode.toml benches/short_forms/active_diode.csv \
+	  --out build/margins/active_diode.margins.toml
+	$(PYTHON) -m rumpa.checks.short_forms goals signoff/pump.toml benches/short_forms/pump.csv --schematic \
+	  --out build/margins/pump.margins.toml
+
+signoff: tables netlists layouts lef margins
 	for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
 
 unit: tables

@@ -18,6 +18,7 @@ let vf_d4n = -v(x2n)
 let gate = v(xdut.g) / v(vddc)
 settype notype vf_d4n gate
 write ceiling.raw vf_d4n gate
+rusage time
 * batch mode runs the deck's .tran once more after this block unless it quits
 quit
 .endc

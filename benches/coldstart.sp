@@ -1,9 +1,9 @@
 * four-stage pump, cold start from discharged capacitors with VDDC on the storage
-.param period=10m cstart=10u step=20u
+.param period=10m cstart=10u step=20u start_level=0.5
 
 * The charge that the ladder needs scales with its capacitance, so the 2000 cycles of the 20 s window at
 * 100 uF shrink to 200 at 10 uF (doc/cold_start.rst, Window).
-.param cycles={2000*cstart/100u}
+.param capacitance_scale={100u/cstart} cycles={2000/capacitance_scale}
 .option method=gear
 
 * source
@@ -22,11 +22,20 @@ cy2n y1n 0 {cstart} ic=0
 
 xdut x1p x2p x1n x2n y1p y1n ref vst vst 0 clockb clockt pump
 
-.tran {step} {cycles*period+step} uic
-.meas tran vstore_v find v(vst) at={cycles*period}
-.meas tran bench_cycles find par('cycles') at=1m
+* No .meas runs after a stop, so the control block prints what rumpa.measure coldstart needs.
+.csparam bench_cycles={cycles}
+.csparam bench_period={period}
+.csparam bench_level={start_level}
+.csparam bench_scale={capacitance_scale}
+.tran {step} {cycles*period} uic
 .control
+stop when v(vst) > $&bench_level
 run
+print bench_cycles
+print bench_period
+print bench_level
+print bench_scale
 write coldstart.raw v(vst) v(ref) v(x1p) v(x2p) v(y1p) v(x1n) v(x2n) v(y1n) v(xdut.xd4n.xswitch.w) v(xdut.xd3n.xswitch.w) v(xdut.xd2n.w) v(xdut.xd1n.w) v(xdut.xd1p.w)
+rusage time
 quit
 .endc

@@ -2,7 +2,7 @@
 .include benches/ladder.inc
 .include benches/smooth.inc
 .include benches/precharge.inc
-.param settle=40 window=40 prerun=80 step=150u
+.param settle=10 window=20 prerun_tenth=15 prerun_third=10 step=150u
 vddc vddc 0 {vdd}
 
 * D3N as a smooth switch, D4N the cell with its anode current sensed
@@ -22,6 +22,7 @@ let istore = i(vstore)
 let phase = v(ph) / v(vddc)
 settype notype i_d4n vf_d4n istore phase
 write conduction.raw i_d4n vf_d4n istore phase
+rusage time
 * batch mode runs the deck's .tran once more after this block unless it quits
 quit
 .endc

@@ -2,7 +2,7 @@
 .include benches/ladder.inc
 .include benches/smooth.inc
 .include benches/precharge.inc
-.param settle=40 window=40 prerun=80 step=150u
+.param settle=10 window=40 prerun_tenth=15 prerun_third=10 step=150u
 vddc vddc 0 {vdd}
 
 * D3N as a smooth switch, D4N the cell
@@ -25,6 +25,7 @@ let pvddc = -v(vddc) * i(vddc)
 let istore = i(vstore)
 settype notype pvddc istore
 write power_quiet.raw pvddc istore
+rusage time
 * batch mode runs the deck's .tran once more after this block unless it quits
 quit
 .endc

@@ -1,16 +1,12 @@
 * power of the four-stage pump with VDDC held apart from the storage, with the input running and at zero
 .include benches/ladder.inc
 .include benches/precharge.inc
-.param settle=40 window=40 prerun=30 step=20u
+.param settle=5 window=20 prerun_tenth=0 prerun_third=60 step=20u
 
-* the supply ramps up as in the steady bench, from which the run would stall
-vddc vddc 0 pwl(0 0 40u {vdd})
-xdut x1p x2p x1n x2n y1p y1n ref vst vddc 0 clockb clockt pump
+* The power runs are steady runs of the same circuit, so that the active half is exactly the steady
+* bench's run at the same point.
+.include benches/held.inc
 
-.tran {step} {(settle+2*window)*period} uic
-.meas tran bench_period find par('period') at=1m
-.meas tran bench_settle find par('settle') at=1m
-.meas tran bench_window find par('window') at=1m
 .control
 run
 let pvddc = -v(vddc) * i(vddc)
@@ -27,6 +23,7 @@ let istore = i(vstore)
 let pstore = -v(vst) * i(vstore)
 settype notype pvddc istore pstore
 write power_quiet.raw pvddc istore pstore
+rusage time
 * batch mode runs the deck's .tran once more after this block unless it quits
 quit
 .endc

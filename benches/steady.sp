@@ -1,23 +1,10 @@
 * four-stage pump, steady state with the storage held
 .include benches/ladder.inc
 .include benches/precharge.inc
-.param settle=40 window=40 prerun=30 step=20u
+.param settle=5 window=20 prerun_tenth=0 prerun_third=60 step=20u
 
-* Both phases' logic starts from zero under uic, so the supply ramps up over two steps; from a step
-* the run stalls in its first 50 us.
-vddc vddc 0 pwl(0 0 40u {vdd})
-xdut x1p x2p x1n x2n y1p y1n ref vst vddc 0 clockb clockt pump
+.include benches/held.inc
 
-* the same source into its matched load, the reference of the efficiency
-vmatch match0 0 sin(0 {vpeak} {1/period})
-rmatchsource match0 match {source}
-rmatch match 0 {source}
-.csparam match_ohms={source}
-
-.tran {step} {(settle+2*window)*period} uic
-.meas tran bench_period find par('period') at=1m
-.meas tran bench_settle find par('settle') at=1m
-.meas tran bench_window find par('window') at=1m
 .control
 run
 
@@ -52,6 +39,7 @@ let phase = v(clockb) / v(vddc)
 settype notype i_d1p i_d2p i_d3p i_d4p i_d1n i_d2n i_d3n i_d4n
 settype notype vf_d1p vf_d2p vf_d3p vf_d4p vf_d1n vf_d2n vf_d3n vf_d4n istore phase pharvest pmatched
 write steady.raw i_d1p i_d2p i_d3p i_d4p i_d1n i_d2n i_d3n i_d4n vf_d1p vf_d2p vf_d3p vf_d4p vf_d1n vf_d2n vf_d3n vf_d4n istore phase pharvest pmatched
+rusage time
 * batch mode runs the deck's .tran once more after this block unless it quits
 quit
 .endc

@@ -34,9 +34,24 @@ Cold-start bench
 ----------------
 
 ``benches/coldstart.sp`` drives the pump from the 250 ohm source with all eight capacitors at
-10 uF and discharged, and ``VDDC`` on the storage node. It prints ``vstore_v``, the storage voltage
-at the end of the window, and ``rumpa.measure coldstart`` prints the greatest forward bias of every
-well junction over the run from the node voltages, since the extracted netlist holds no well diodes.
+10 uF and discharged, and ``VDDC`` on the storage node. The run ends once the storage passes the
+row's level of 0.5 V, the parameter ``start_level``, through ngspice's ``stop when`` in the control
+block, and otherwise runs the whole window. No ``.meas`` runs after a stop, so the control block
+prints the window as ``bench_cycles`` and ``bench_period``, the level as ``bench_level`` and the
+capacitance scale, 100 uF over ``cstart``, as ``bench_scale``.
+
+``rumpa.measure coldstart`` reads these lines and prints ``vstore_v``, the storage voltage at the
+run's last point, which is the stop point or the end of the window. A stopped run ends at the first
+time point past the level, so ``vstore_v`` lies just above it. Where the storage reached the level,
+the script also prints ``start_s``, the time of the first crossing interpolated between time points
+and multiplied by the capacitance scale, which is the start time in the application's 100 uF window.
+No deck line computes ``start_s``, since a failed measure that other lines use would void the run.
+The script fails on a missing or garbled raw file, a missing or unparsed log line, and a run that
+ended before the end of the window with the storage short of the level.
+
+The script also prints the greatest forward bias of every well junction over the run as simulated,
+from the node voltages, since the extracted netlist holds no well diodes. A run stopped at the level
+does not see the wells after the stop.
 
 .. list-table:: Well junctions of the ``well_forward_bias`` row
    :header-rows: 1
@@ -89,11 +104,12 @@ At 1 uF and 20 cycles the passive pump read 25% under its 100 uF figure at tt (0
 Results
 -------
 
-``signoff run signoff/pump.toml`` measured the rows on the schematic. At ff_hot and 350 mV the pump
-wakes within the window and reaches 2.63 V, above the 1.8 V device limit, because the clamp is not
-built yet.
+``signoff sim signoff/pump.toml coldstart --schematic --samples 0 --corner CORNER --at vpeak=0.35``
+measured the 350 mV rows on the schematic at each corner, with one ngspice thread a run, and the same
+command with ``--at vpeak=0.22`` the 220 mV rows. At tt and ff_hot the 350 mV run stops at the
+level, and the other runs take the whole window.
 
-.. list-table:: Cold-start rows, schematic
+.. list-table:: Cold-start figures, schematic
    :header-rows: 1
 
    * - Row
@@ -102,10 +118,15 @@ built yet.
      - ff_hot
      - Limit
    * - ``cold_start``, 350 mV
-     - 0.519 V
+     - 0.500 V
      - 0.0786 V
-     - 2.63 V
+     - 0.500 V
      - 0.5 V or more
+   * - start time ``start_s``, 350 mV
+     - 17.7 s
+     - not reached
+     - 2.62 s
+     - none
    * - ``cold_start_220mv`` (stretch), 220 mV
      - 0.0698 V
      - 0.00057 V
@@ -122,9 +143,40 @@ built yet.
      - 216 mV
      - 100 mV or less
 
-Each run is 200 cycles at a 20 us print step. In the same sign-off run on eight cores a run took 68
-to 83 s, except at ff_hot and 350 mV, where the pump switches actively for most of the window with
-up to 7700 time points a cycle and the run took 1731 s. The bench allows 60 minutes a run.
+At tt the storage reaches 0.5 V at 17.7 s of the 20 s window. The ``well_forward_bias`` figures
+match those of the earlier ``signoff run signoff/pump.toml``, which ran every case to the end of the
+window. The stop shows in the worst NMOS junction at tt and 350 mV, the D3N p-well, which reads
+98.4 mV in the stopped run against 98.6 mV over the whole window in the earlier run (Well bias).
+
+.. list-table:: Length and processor time of the runs above, ``/usr/bin/time`` on ``signoff sim``
+   :header-rows: 1
+
+   * - Case
+     - Cycles simulated
+     - Processor time
+   * - tt, 350 mV
+     - 177.3
+     - 58 s
+   * - ss_cold, 350 mV
+     - 200
+     - 64 s
+   * - ff_hot, 350 mV
+     - 26.2
+     - 10 s
+   * - tt, 220 mV
+     - 200
+     - 56 s
+   * - ss_cold, 220 mV
+     - 200
+     - 54 s
+   * - ff_hot, 220 mV
+     - 200
+     - 57 s
+
+In the earlier ``signoff run signoff/pump.toml`` on eight cores, the ff_hot run at 350 mV took the
+whole window, in which the pump woke and switched actively with up to 7700 time points a cycle. It
+took 1731 s and reached 2.63 V, above the 1.8 V device limit, because the clamp is not built yet.
+Since the run now ends at 0.5 V, this bench no longer shows that overshoot.
 
 Study
 -----

@@ -263,3 +263,36 @@ rows it was signed off on.
        ``comparator_swapped_ceiling`` fault;
        ``tests/test_measure.py::test_ceiling_counts_cycles_with_the_gate_on_in_reverse``,
        ``test_ceiling_gate_just_past_zero_reverse_bias`` and ``test_ceiling_failures``.
+
+Budget findings
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-24
+     - The pump's rows took about 109 processor minutes on the schematic, the new reverse points and
+       faults would have added about 130 more, against 60 for the pump on the RC netlist.
+     - high
+     - Short forms of the steady benches with a closer pre-charge, the cold-start run ending at its
+       level, the power deck sharing the steady deck's circuit, and a time table recounted in
+       processor seconds. The phase-end chatter is not ended (``doc/pump.rst``, Phase-end chatter).
+     - ``doc/benches.rst``, Run time, with CI timed on two cores;
+       ``tests/test_times.py`` for the recount.
+   * - DR-25
+     - A short form could pass what its long form fails: a count row losing an event every 30
+       cycles, a two-sided comparison, and a two-window guard that loosens as windows shorten.
+     - medium
+     - Count rows keep windows of 40 cycles, every kind of printed figure is compared with the long
+       form and the difference on the passing side is held as margin by a sign-off goal, and the
+       two-window limit tightens with the window (0.383% for 20 cycles).
+     - ``benches/short_forms/*.csv`` and the goals of ``signoff/*.margins.toml``, held by the
+       ``rebuilt`` check; ``tests/test_short_forms.py``;
+       ``tests/test_measure.py::test_storage_charge_agreement_limit``,
+       ``test_quiescent_power_agreement_limit`` and ``test_efficiency_agreement_limit``.

@@ -109,49 +109,25 @@ Steady bench
 ------------
 
 ``benches/steady.sp`` holds the storage at the row's ``vdd`` and feeds ``VDDC`` from a source of its
-own at the same level. The ladder of ``benches/ladder.inc`` has 100 uF capacitors, each with a
-zero-volt source that senses its current, and the deck derives every switch's current by Kirchhoff's
-law, down the positive column from the storage source and down the negative column from the
-reference. The currents of D3N and D4N therefore include their comparators' input branches, as the
-cell's own bench does at its anode. ``rumpa.measure steady`` reports the drop and reverse share of
-every position by name and the worst of each, and fails unless the storage charge per cycle of the
-two windows agrees within 1%.
+own at the same level (``benches/held.inc``). The ladder of ``benches/ladder.inc`` has 100 uF
+capacitors, each with a zero-volt source that senses its current, and the deck derives every
+switch's current by Kirchhoff's law, down the positive column from the storage source and down the
+negative column from the reference. The currents of D3N and D4N therefore include their comparators'
+input branches, as the cell's own bench does at its anode. ``rumpa.measure steady`` reports the drop
+and reverse share of every position by name and the worst of each, and fails unless the storage
+charge per cycle and the efficiency of the two windows agree.
 
-The capacitors start from a 30-cycle run at a tenth of the capacitance (``benches/precharge.inc``).
-The bench then settles for 40 cycles and measures over two windows of 40 cycles, at a print step of
-20 us. The supply ramps up over 40 us at the start of each run.
-
-.. list-table:: Settle check at 220 mV and 1.2 V, on the schematic
-   :header-rows: 1
-
-   * - Corner
-     - drop_mv, 40-cycle settle
-     - drop_mv, 230-cycle settle
-     - reverse_pct, 40 / 230
-     - Storage charge, 40 / 230
-   * - tt
-     - 27.781 mV
-     - 27.708 mV
-     - 0.219% / 0.174%
-     - 77.24 / 77.23 nC
-   * - ss_cold
-     - 29.198 mV
-     - 29.204 mV
-     - 0.0066% / 0.0064%
-     - 73.15 / 73.14 nC
-
-The 230-cycle runs start at the ideal-switch levels with no prerun, six of the time constants that
-their storage charge per cycle fell with at ss_cold (42 cycles). The drop of every position agrees
-within 1%. The reverse share at tt, D1P's, is 0.045 points lower after the long settle, 26% of the
-figure and 0.9% of the limit. From the ideal-switch levels the storage charge was 1.8% off its final
-value after 40 cycles at ss_cold; after the prerun it was 0.13% off.
+The capacitors start from a pre-charge of 15 cycles at a tenth of the capacitance and 10 at a third.
+The bench then settles for 5 cycles and measures over two windows of 20 cycles, at a print step of
+20 us. The supply ramps up over 40 us at the start of each run. ``doc/benches.rst`` gives the
+pre-charge, the window agreement and the comparison of these counts with the longer ones they
+replaced.
 
 Results
 -------
 
-``signoff sim signoff/pump.toml steady --schematic --samples 0 --at vpeak=0.22,0.4 --at vdd=1.2``
-gave the following figures. Every position meets the 40 mV drop row at 220 mV and the 5% reverse
-row at both inputs at every corner.
+``signoff run signoff/pump.toml`` gave the following figures. Every position meets the 40 mV drop
+row at 220 mV and the 5% reverse row at 1.2 V storage at both inputs at every corner.
 
 .. list-table:: Drop (mV) and reverse share (%) at 1.2 V storage, schematic
    :header-rows: 1
@@ -164,101 +140,103 @@ row at both inputs at every corner.
      - ss_cold 400 mV
      - ff_hot 400 mV
    * - D1P
-     - 12.3 / 0.23
-     - 13.7 / 0.003
-     - 11.9 / 1.25
-     - 39.9 / 2.58
-     - 40.7 / 0.92
-     - 39.6 / 4.16
+     - 12.4 / 0.16
+     - 13.8 / 0.002
+     - 12.1 / 1.01
+     - 39.9 / 2.60
+     - 40.8 / 0.91
+     - 39.7 / 4.15
    * - D2P
-     - 24.3 / 0.005
-     - 29.2 / 0.003
-     - 22.4 / 0.89
-     - 82.7 / 0.58
-     - 93.5 / 0.100
+     - 24.4 / 0.005
+     - 29.1 / 0.003
+     - 22.5 / 0.84
+     - 82.7 / 0.57
+     - 93.5 / 0.096
      - 77.2 / 1.40
    * - D3P
      - 14.5 / 0.004
-     - 20.4 / 0.001
-     - 13.0 / 1.82
-     - 51.4 / 0.046
-     - 72.1 / 0.0004
+     - 20.3 / 0.001
+     - 13.0 / 1.73
+     - 51.4 / 0.047
+     - 72.0 / 0.0004
      - 46.1 / 1.87
    * - D4P
      - 26.2 / 0.004
-     - 26.5 / 0.000
-     - 26.2 / 1.24
+     - 26.4 / 0.0001
+     - 26.3 / 1.24
      - 89.4 / 0.16
-     - 91.0 / 0.26
+     - 91.1 / 0.24
      - 88.4 / 0.41
    * - D1N
-     - 21.9 / 0.060
-     - 28.3 / 0.006
-     - 20.3 / 0.64
-     - 80.2 / 0.86
-     - 110.3 / 0.002
-     - 72.9 / 2.50
+     - 21.9 / 0.036
+     - 28.1 / 0.006
+     - 20.3 / 0.57
+     - 80.1 / 0.87
+     - 110.7 / 0.002
+     - 72.8 / 2.54
    * - D2N
      - 15.2 / 0.007
      - 14.0 / 0.006
      - 15.9 / 0.21
-     - 50.0 / 0.047
-     - 46.7 / 0.007
-     - 52.3 / 0.19
+     - 50.1 / 0.043
+     - 46.8 / 0.005
+     - 52.4 / 0.19
    * - D3N
-     - 27.8 / 0.004
-     - 26.4 / 0.007
-     - 28.5 / 0.004
+     - 27.6 / 0.004
+     - 26.5 / 0.007
+     - 28.2 / 0.004
      - 98.8 / 0.0009
-     - 100.4 / 0.002
-     - 99.3 / 0.001
+     - 100.2 / 0.003
+     - 99.4 / 0.001
    * - D4N
-     - 15.7 / 0.0010
+     - 15.6 / 0.001
      - 13.8 / 0.005
-     - 16.3 / 0.0008
-     - 56.6 / 0.0002
-     - 48.5 / 0.004
-     - 61.5 / 0.0003
+     - 16.2 / 0.0006
+     - 56.5 / 0.0002
+     - 48.4 / 0.004
+     - 61.4 / 0.0003
 
-The drop row is set at 220 mV only; the drops at 400 mV are printed for reference. ``signoff run
-signoff/pump.toml`` repeated these rows and ran the ten mismatch samples at tt, 220 mV and 1.2 V:
-28.08 mV and 0.554% at worst.
+The drop row is set at 220 mV only; the drops at 400 mV are printed for reference. The same run
+gave 27.89 mV and 0.426% at worst over the ten mismatch samples at tt, 220 mV and 1.2 V.
 
-.. list-table:: Time of one run, one core, schematic
+At 1.5 and 1.65 V storage D1P conducts backwards by more than the 5% that the locked rows allow, and
+at 1.65 V D1N comes within 0.02 points of it (4.99% at ss_cold). D1P's loop reaches its current zero
+before D4N ends phase b, and its margin shrinks as its half drive gains on D4N's full drive with the
+storage (DR-18).
+
+.. list-table:: Worst reverse share (%) at 1.5 and 1.65 V storage, schematic, same run
    :header-rows: 1
 
    * - Point
      - tt
      - ss_cold
      - ff_hot
-   * - 220 mV, 1.2 V
-     - 97 s
-     - 273 s
-     - 65 s
-   * - 400 mV, 1.2 V
-     - 263 s
-     - 440 s
-     - 147 s
-   * - 350 mV, 1.5 V (efficiency rows)
-     - 393 s
-     - 649 s
-     - 167 s
-
-Each run is 150 cycles: 30 at a tenth of the capacitance, 40 settle and two windows of 40. The times
-are the wall time of each run in the ``signoff run signoff/pump.toml`` of the cold-start issue on
-eight cores, with a CI run sharing the machine for its second half, so they read high. Without that
-load the same rows of the design before the start-up devices took 67 to 526 s. The whole run,
-cold-start bench included, took 85 processor minutes and 29 minutes on eight cores, over the pump's
-share of the CI budget (issue of pump power and CI timing).
+   * - 220 mV, 1.5 V
+     - 0.34
+     - 0.10
+     - 4.04
+   * - 350 mV, 1.5 V
+     - 4.63
+     - 3.56
+     - 5.27
+   * - 400 mV, 1.5 V
+     - 5.20
+     - 4.02
+     - 5.88
+   * - 400 mV, 1.65 V
+     - 6.74
+     - 6.33
+     - 6.81
 
 Power and efficiency
 --------------------
 
-``benches/pump_power.sp`` holds ``VDDC`` and the storage apart at the row's ``vdd`` and runs the
-steady bench's ladder twice, with the input running and at zero. ``active_uw`` is the mean power into
-``VDDC`` over the two windows. ``quiescent_uw`` adds the mean power that the storage source delivers
-into ``VSTORE`` at zero input, since the idle ladder leaks the held storage back (SR-3).
-``rumpa.measure power`` reports both, as for the cell.
+``benches/pump_power.sp`` holds ``VDDC`` and the storage apart at the row's ``vdd``, with the same
+circuit and counts as the steady bench, and runs the ladder twice, with the input running and at
+zero. ``active_uw`` is the mean power into ``VDDC`` over the two windows of the first run, which is
+the steady bench's run at the same point. ``quiescent_uw`` adds the mean power that the storage
+source delivers into ``VSTORE`` at zero input, since the idle ladder leaks the held storage back
+(SR-3). ``rumpa.measure power`` reports both, as for the cell.
 
 The steady bench also drives a copy of the source into a 250 ohm load. ``efficiency_pct`` is the mean
 power into the held storage with ``VDDC`` tied to it, that is the storage source's power less the
@@ -266,8 +244,7 @@ control's, over the mean power into that matched load, both over the two windows
 the reference design, Section III.A). A unit test runs the bench's matched-load lines alone and holds
 their power to V_peak^2 / (8 R_s), 61.25 uW at 350 mV.
 
-.. list-table:: Power and efficiency at 1.5 V storage, schematic, ``signoff sim`` of the ``power``
-   and ``steady`` benches
+.. list-table:: Power and efficiency at 1.5 V storage, schematic, ``signoff run signoff/pump.toml``
    :header-rows: 1
 
    * - Figure
@@ -276,14 +253,14 @@ their power to V_peak^2 / (8 R_s), 61.25 uW at 350 mV.
      - ff_hot
      - Limit
    * - ``active_uw``, 220 mV / 400 mV
-     - 0.351 / 0.369
-     - 0.229 / no value
+     - 0.350 / 0.369
+     - 0.182 / 0.191
      - 0.559 / 0.586
      - 1 or less
    * - ``quiescent_uw``, 220 mV / 400 mV
-     - 0.281 / 0.283
-     - 0.146 / no value
-     - 0.558 / 0.544
+     - 0.281 / 0.281
+     - 0.146 / 0.146
+     - 0.559 / 0.557
      - 1 or less
    * - ``efficiency_pct``, 350 mV
      - 61.1
@@ -291,34 +268,52 @@ their power to V_peak^2 / (8 R_s), 61.25 uW at 350 mV.
      - 59.5
      - 35 or more, 50 as a stretch
 
-A power run is two runs of 150 cycles each, as the steady bench counts them. One run of
-``signoff sim`` took 115 and 441 s at tt (220 and 400 mV), 371 s at ss_cold (220 mV) and 111 and
-224 s at ff_hot, on eight cores shared with other runs.
-
-At ss_cold, 400 mV and 1.5 V ngspice stops the power bench with a time step too small, in the
-tenth-capacitance prerun at print steps of 10 and 20 us and in the main run at 25 us, so that point
-gives no value. The efficiency run at 350 mV and 1.5 V also printed every position's reverse share,
-and D1P reached 5.27% at ff_hot and 4.63% at tt there, over the 5% that the locked row holds at 1.2 V
-storage. That point lies outside the row and stands as ``rumpa:reverse_charge_1v5``.
-
 Phase-end chatter
 -----------------
 
 When a phase turns off, its slaves stop the current of their loops through the 250 ohm source along
 with the sensed switch. The sensed switch's forward voltage then jumps by that current times the
 source resistance. At ss_cold and 220 mV D4N turned off at 1.7 mV with D1P still at 12 mV, and its
-forward voltage jumped to 15.6 mV, above its turn-on threshold, so it turned on again in pulses some
-25 us apart for about 0.1 ms. The steady bench counts the cycles in which phase b does not turn on
-exactly once: 11 of 80 at ss_cold and 220 mV, 60 of 80 at ss_cold and 400 mV, none at tt and ff_hot.
-Each extra turn-on conducts forward and charges the slave gates of its phase, about 4 pF, some
-6 pJ at 1.2 V. Five pulses in every cycle would cost 3 nW at 100 Hz, so the pump keeps them.
+forward voltage jumped to 15.6 mV, above its turn-on threshold, so it turned on again. The slaves of
+phase b lag D4N at ss_cold because their resistance there sits near the top of their band
+(``doc/sizing.rst``, Pump switches). Each extra turn-on conducts forward and charges the slave gates
+of its phase, about 4 pF, some 6 pJ at 1.2 V, so it costs the pump nothing that a row measures.
 
-A blanking circuit that held each phase off from its own turn-off until the other phase had
-conducted was drawn and simulated. Any such hold is a second stable state whenever the comparator
-asks to conduct: with the phase off and held, or with it on and not held. At a 20 us print step
-ngspice jumped between the two inside one step, ending 2 of 60 conductions at ss_cold after a few
-microseconds, with a latch or with capacitor nodes alike. At a 1 us step it switched cleanly, but
-took 4.7 s a cycle. The blanking is therefore not in the pump.
+.. list-table:: Chatter in the steady bench, ``signoff run signoff/pump.toml``
+   :header-rows: 1
+
+   * - Point
+     - Cycles of 40 in which phase b does not turn on exactly once
+   * - ss_cold, 220 mV, 1.2 V
+     - 5
+   * - ss_cold, 400 mV, 1.2 V
+     - 40
+   * - every other point
+     - 0
+
+The chatter's cost is run time. In the full ladder at ss_cold, 220 mV and 1.2 V a cycle took 608
+time points on average, 537 to 713, against the 500 that the 20 us print step sets
+(``python -m rumpa.measure.decay`` on the run of ``signoff sim signoff/pump.toml steady --schematic
+--samples 0 --corner ss_cold --at vpeak=0.22 --at vdd=1.2 --at settle=0 --at window=25``). At
+ss_cold, 400 mV and 1.65 V a full-capacitance cycle took 520. The pre-charge at a tenth of the
+capacitance was far worse. There a cycle took 7,700 accepted time points and that stage took 455 of
+the run's 462 s (ngspice's ``rusage`` after each stage, on a copy of the run's deck cut to three
+full-capacitance cycles), and at ss_cold and 220 mV the sensed switch turned on again five or six
+times in every cycle of it. The pump's benches therefore start their pre-charge at a third of the
+capacitance (``doc/benches.rst``, Pre-charge), which removed most of the chatter's cost.
+
+The chatter is not ended. Two changes were tried. A blanking circuit that held each phase off from
+its own turn-off until the other phase had conducted is a second stable state whenever the comparator
+asks to conduct, with the phase off and held or on and not held. At a 20 us print step ngspice jumped
+between the two inside one step, ending 2 of 60 conductions at ss_cold after a few microseconds, with
+a latch or with capacitor nodes alike, and at a 1 us step it took 4.7 s a cycle. A delay on the
+rising edge of the slaves' drive, tried with an ideal RC on an edited copy of the schematic at a
+tenth of the capacitance, cut the time points of a cycle from 950 to 745 with 150 us and to 840 with
+40 us, since the sensed switch's own second pulse lasts about 55 us and the slaves must stay off
+through it. A transistor delay of that length needs tens of megohms of high-sheet poly or tens of
+picofarads, each some thousands of square micrometres, and delays every turn-on of the slaves as
+well. The root cause, the slaves' lag at ss_cold, is taken up with the slaves' band over the supply
+and storage range.
 
 Run time (DR-14)
 ----------------
@@ -334,8 +329,8 @@ schematic at ss_cold and 220 mV.
      - Fix
    * - the phase-end chatter above
      - 500 to 600 time points and about 14 Newton iterations each in the 0.1 ms after phase b ends,
-       80% of a cycle's points
-     - none; the pulses are the circuit's own
+       80% of a cycle's points in the first pump bench
+     - not ended; the pre-charge no longer runs at a tenth of the capacitance, where it was worst
    * - ``ngspice -b`` runs a deck's ``.tran`` once more after its control block
      - every steady-state bench, the cell's too, simulated its main run twice
      - each bench quits at the end of its control block, which halved a run

@@ -335,16 +335,16 @@ schematic, and fails outside a factor of 1.4.
      - Factor
    * - forward drop
      - 19.71 mV
-     - 18.57 mV
-     - 1.061
+     - 18.54 mV
+     - 1.063
    * - active power
      - 0.0821 uW
-     - 0.0865 uW
+     - 0.0864 uW
      - 1.053
    * - forward drop, stage-sign fault
      - 45.11 mV
-     - 18.57 mV
-     - 2.429
+     - 18.54 mV
+     - 2.434
 
 With the sign of the drop flipped in equation (1) (``tests/faults/stage_sign.patch``, the
 ``stage_sign`` fault of the sign-off run) the predicted current rises from 8.68 to 19.86 uA, and the

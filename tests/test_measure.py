@@ -11,6 +11,7 @@ import pytest
 
 from rumpa import spice
 from rumpa.measure.__main__ import main
+from rumpa.measure.decay import main as decay_main
 from rumpa.measure.waveform import forward
 
 CASES = Path(__file__).parent / "cases"
@@ -101,10 +102,10 @@ def half_wave(time, reverse=0.0):
     return AMPLITUDE * (np.maximum(wave, 0) + reverse * np.minimum(wave, 0))
 
 
-def ramp(time, spread):
+def ramp(time, spread, settle=SETTLE, window=WINDOW):
     """A current whose charge per cycle in window 2 exceeds that in window 1 by the spread, in % of window 2."""
     share = spread / 100
-    slope = share / (WINDOW - share * (SETTLE + 1.5 * WINDOW))
+    slope = share / (window - share * (settle + 1.5 * window))
     return AMPLITUDE * (1 + slope * time / PERIOD)
 
 
@@ -164,33 +165,44 @@ def test_segment_crossing_zero_splits_at_the_crossing():
     assert forward(time, -current, voltage)[0] == pytest.approx(0.5)
 
 
-@pytest.mark.parametrize("spread, passes", [(0.99, True), (1.01, False)])
-def test_storage_charge_agreement_limit(capsys, tmp_path, spread, passes):
-    write_conduction(tmp_path, {"d1": (40, 0)}, istore=ramp(grid(), spread))
+# 1% times a / (1 - a) at 40 cycles over the same at the window, with a = exp(-cycles / 42), by hand
+AGREEMENT_LIMITS = [(10, 0.168877), (40, 1.0)]
+
+
+@pytest.mark.parametrize("window, limit", AGREEMENT_LIMITS)
+@pytest.mark.parametrize("share, passes", [(0.99, True), (1.01, False)])
+def test_storage_charge_agreement_limit(capsys, tmp_path, window, limit, share, passes):
+    spread = share * limit
+    time = grid(SETTLE + 2 * window)
+    write_conduction(tmp_path, {"d1": (40, 0)}, istore=ramp(time, spread, window=window), time=time)
+    write_log(tmp_path, window=window)
 
     code, out, err = measure(capsys, "conduction", tmp_path)
 
     if passes:
         assert code == 0, err
-        assert figures(out)["window_agreement_pct"] == pytest.approx(spread, rel=1e-6)
+        assert figures(out)["window_agreement_pct"] == pytest.approx(spread, rel=1e-5)
     else:
         assert code == 2
         assert out == ""
         assert "storage charge per cycle" in err
 
 
-@pytest.mark.parametrize("spread, passes", [(0.99, True), (1.01, False)])
-def test_quiescent_power_agreement_limit(capsys, tmp_path, spread, passes):
-    time = grid()
-    write_log(tmp_path)
+@pytest.mark.parametrize("window, limit", AGREEMENT_LIMITS)
+@pytest.mark.parametrize("share, passes", [(0.99, True), (1.01, False)])
+def test_quiescent_power_agreement_limit(capsys, tmp_path, window, limit, share, passes):
+    spread = share * limit
+    time = grid(SETTLE + 2 * window)
+    write_log(tmp_path, window=window)
     write_raw(tmp_path / "power_active.raw", {"time": time, "istore": half_wave(time), "pvddc": 1e-6 + 0 * time})
-    write_raw(tmp_path / "power_quiet.raw", {"time": time, "istore": 0 * time, "pvddc": ramp(time, spread)})
+    write_raw(tmp_path / "power_quiet.raw", {"time": time, "istore": 0 * time,
+                                             "pvddc": ramp(time, spread, window=window)})
 
     code, out, err = measure(capsys, "power", tmp_path)
 
     if passes:
         assert code == 0, err
-        assert figures(out)["window_agreement_pct"] == pytest.approx(spread, rel=1e-6)
+        assert figures(out)["window_agreement_pct"] == pytest.approx(spread, rel=1e-5)
     else:
         assert code == 2
         assert out == ""
@@ -247,6 +259,39 @@ def test_steady_without_a_power_vector_fails(capsys, tmp_path, missing):
     assert f"no vector {missing}" in err
 
 
+@pytest.mark.parametrize("share, passes", [(0.99, True), (1.01, False)])
+def test_efficiency_agreement_limit(capsys, tmp_path, share, passes):
+    window, limit = AGREEMENT_LIMITS[0]
+    spread = share * limit
+    time = grid(SETTLE + 2 * window)
+    extra = {"pharvest": lambda time: 30e-6 * ramp(time, spread, window=window) / AMPLITUDE,
+             "pmatched": HARVEST["pmatched"]}
+    write_conduction(tmp_path, {"d4n": (15, 0.0)}, time=time, raw="steady.raw", extra=extra)
+    write_log(tmp_path, window=window)
+
+    code, out, err = measure(capsys, "steady", tmp_path)
+
+    if passes:
+        assert code == 0, err
+        assert figures(out)["window_agreement_pct"] == pytest.approx(spread, rel=1e-5)
+    else:
+        assert code == 2
+        assert out == ""
+        assert "efficiency of window 1" in err
+
+
+def test_efficiency_of_unequal_windows_fails(capsys, tmp_path):
+    boundary = (SETTLE + WINDOW) * PERIOD
+    extra = {"pharvest": lambda time: np.where(time < boundary, 30e-6, 40e-6), "pmatched": HARVEST["pmatched"]}
+    write_conduction(tmp_path, {"d4n": (15, 0.0)}, raw="steady.raw", extra=extra)
+
+    code, out, err = measure(capsys, "steady", tmp_path)
+
+    assert code == 2
+    assert out == ""
+    assert "efficiency of window 1 (48.9" in err and "window 2 (65.3" in err
+
+
 def test_steady_with_a_dead_matched_load_fails(capsys, tmp_path):
     extra = {"pharvest": HARVEST["pharvest"], "pmatched": lambda time: 0 * time}
     write_conduction(tmp_path, {"d4n": (15, 0.0)}, raw="steady.raw", extra=extra)
@@ -258,8 +303,8 @@ def test_steady_with_a_dead_matched_load_fails(capsys, tmp_path):
 
 
 def test_matched_load_against_peak_squared_over_eight_source_resistances(tmp_path):
-    """The steady bench's own matched-load lines, run alone, against V_peak^2 / (8 R_s)."""
-    bench = (Path(__file__).resolve().parents[1] / "benches" / "steady.sp").read_text()
+    """The steady and power benches' matched-load lines, run alone, against V_peak^2 / (8 R_s)."""
+    bench = (Path(__file__).resolve().parents[1] / "benches" / "held.inc").read_text()
     lines = [line for line in bench.splitlines() if line.split()[:1] in (["vmatch"], ["rmatchsource"], ["rmatch"])]
     assert len(lines) == 3
     deck = "\n".join([
@@ -618,11 +663,18 @@ JUNCTION_NODES = ("vst", "ref", "x2p", "y1p", "x1n", "x2n", "y1n", "xdut.xd4n.xs
 COLDSTART_NODES = ("x1p", *JUNCTION_NODES)
 
 
-def write_coldstart(folder, nodes, time=None):
-    """A cold-start run from node voltages, with the log the deck prints, which has no window lines."""
+def write_coldstart(folder, nodes, time=None, cycles=None, level=0.5, scale=10):
+    """A cold-start run from node voltages, with the lines the deck prints; its window ends at the last
+    time point unless cycles says otherwise."""
     time = PERIOD * np.arange(len(nodes["x1p"])) if time is None else time
+    cycles = time[-1] / PERIOD if cycles is None else cycles
     write_raw(folder / "coldstart.raw", {"time": time, **{f"v({name})": wave for name, wave in nodes.items()}})
-    (folder / "run.log").write_text("vstore_v            =  1.831953e-01\nbench_cycles        =  2.000000e+02\n")
+    (folder / "run.log").write_text(
+        f"bench_cycles = {cycles:.10e}\n"
+        f"bench_period = {PERIOD:.10e}\n"
+        f"bench_level = {level:.10e}\n"
+        f"bench_scale = {scale:.10e}\n"
+    )
 
 
 def quiet_nodes():
@@ -659,7 +711,7 @@ def test_coldstart_well_bias_against_hand_calculation(capsys, tmp_path):
     }
     values = figures(out)
     assert values == pytest.approx({**{f"well_forward_mv_{name}": mv for name, mv in expected.items()},
-                                    "well_forward_mv": 80}, abs=1e-9)
+                                    "well_forward_mv": 80, "vstore_v": 0.3}, abs=1e-9)
 
 
 @pytest.mark.parametrize("pwell, cathode", [(0.03, 0.05), (0.05, 0.03)])
@@ -719,4 +771,178 @@ def test_coldstart_unreadable_raw_fails(capsys, tmp_path, spoil, message):
     assert code == 2
     assert out == ""
     assert err.startswith("rumpa: error:") and err.count("\n") == 1
+    assert message in err
+
+
+# A stopped run ends at 3.1 ms, the first point past the level, long before the 200 ms window ends.
+STOPPED_TIME = 1e-3 * np.array([0, 0.7, 1.9, 2.6, 3.1])
+STOPPED_STORAGE = np.array([0, 0.05, 0.3, 0.45, 0.6])
+
+
+@pytest.mark.parametrize("level, scale, crossing", [
+    (0.5, 10, 2.6e-3 + 0.5e-3 * 0.05 / 0.15),
+    (0.5, 1, 2.6e-3 + 0.5e-3 * 0.05 / 0.15),
+    (0.4, 10, 1.9e-3 + 0.7e-3 * 0.1 / 0.15),
+    (0.3, 10, 1.9e-3),
+])
+def test_coldstart_start_time_against_hand_calculation(capsys, tmp_path, level, scale, crossing):
+    nodes = {name: np.zeros(len(STOPPED_TIME)) for name in COLDSTART_NODES}
+    nodes["vst"] = STOPPED_STORAGE
+    write_coldstart(tmp_path, nodes, time=STOPPED_TIME, cycles=200, level=level, scale=scale)
+
+    code, out, err = measure(capsys, "coldstart", tmp_path)
+
+    assert code == 0, err
+    values = figures(out)
+    assert values["vstore_v"] == pytest.approx(0.6, abs=1e-9)
+    assert values["start_s"] == pytest.approx(scale * crossing, rel=1e-5)
+
+
+def test_coldstart_start_time_is_the_first_crossing(capsys, tmp_path):
+    nodes = {name: np.zeros(5) for name in COLDSTART_NODES}
+    nodes["vst"] = np.array([0.1, 0.7, 0.3, 0.9, 0.45])
+    write_coldstart(tmp_path, nodes)
+
+    code, out, err = measure(capsys, "coldstart", tmp_path)
+
+    assert code == 0, err
+    values = figures(out)
+    assert values["vstore_v"] == pytest.approx(0.45, abs=1e-9)
+    assert values["start_s"] == pytest.approx(10 * PERIOD * 0.4 / 0.6, rel=1e-5)
+
+
+def test_coldstart_short_of_the_level_gives_the_last_value_and_no_start(capsys, tmp_path):
+    time = np.linspace(0, 200 * PERIOD, 4567)
+    nodes = {name: np.zeros(len(time)) for name in COLDSTART_NODES}
+    nodes["vst"] = 0.42 * np.sqrt(time / time[-1])
+    write_coldstart(tmp_path, nodes, time=time, cycles=200)
+
+    code, out, err = measure(capsys, "coldstart", tmp_path)
+
+    assert code == 0, err
+    values = figures(out)
+    assert values["vstore_v"] == pytest.approx(0.42, abs=1e-9)
+    assert "start_s" not in values
+    assert "well_forward_mv" in values
+
+
+@pytest.mark.parametrize("end, passes", [(1 - 2e-6, True), (0.75, False), (0.1, False)])
+def test_coldstart_run_cut_short_of_the_window_fails(capsys, tmp_path, end, passes):
+    time = np.linspace(0, end * 200 * PERIOD, 1000)
+    nodes = {name: np.zeros(len(time)) for name in COLDSTART_NODES}
+    nodes["vst"] = 0.4 * time / time[-1]
+    write_coldstart(tmp_path, nodes, time=time, cycles=200)
+
+    code, out, err = measure(capsys, "coldstart", tmp_path)
+
+    if passes:
+        assert code == 0, err
+        assert figures(out)["vstore_v"] == pytest.approx(0.4, abs=1e-9)
+    else:
+        assert code == 2
+        assert out == ""
+        assert err.startswith("rumpa: error:") and err.count("\n") == 1
+        assert "before the window ends at 0.2 s" in err
+
+
+def drop_log_line(name):
+    def spoil(folder):
+        log = folder / "run.log"
+        log.write_text("".join(line for line in log.read_text().splitlines(True) if not line.startswith(name)))
+    return spoil
+
+
+def garble_log_line(name):
+    def spoil(folder):
+        log = folder / "run.log"
+        log.write_text(re.sub(rf"{name} = .*", f"{name} = failed", log.read_text()))
+    return spoil
+
+
+def remove_coldstart_log(folder):
+    (folder / "run.log").unlink()
+
+
+@pytest.mark.parametrize("spoil, message", [
+    (remove_coldstart_log, "run.log: no such log"),
+    *((drop_log_line(name), f"0 {name} lines") for name in ("bench_cycles", "bench_period", "bench_level", "bench_scale")),
+    *((garble_log_line(name), f"{name} = 'failed' is not a number")
+      for name in ("bench_cycles", "bench_period", "bench_level", "bench_scale")),
+])
+def test_coldstart_log_failures(capsys, tmp_path, spoil, message):
+    nodes = {name: np.zeros(len(STOPPED_TIME)) for name in COLDSTART_NODES}
+    nodes["vst"] = STOPPED_STORAGE
+    write_coldstart(tmp_path, nodes, time=STOPPED_TIME, cycles=200)
+    spoil(tmp_path)
+
+    code, out, err = measure(capsys, "coldstart", tmp_path)
+
+    assert code == 2
+    assert out == ""
+    assert err.startswith("rumpa: error:") and err.count("\n") == 1
+    assert message in err
+
+
+@pytest.mark.parametrize("slope, vstore, start", [(40, 0.5, 12.5), (20, 0.4, None)])
+def test_coldstart_deck_stops_at_the_level(capsys, tmp_path, slope, vstore, start):
+    # the bench deck on a stand-in pump whose storage ramps at slope V/s over a 20 ms window
+    deck = tmp_path / "run.sp"
+    stand_in = (CASES / "measure_coldstart_pump.sp").read_text()
+    deck.write_text((REPOSITORY / "benches/coldstart.sp").read_text() + stand_in + f".param slope={slope}\n.end\n")
+    simulate(deck, tmp_path, "run.log")
+
+    code, out, err = measure(capsys, "coldstart", tmp_path)
+
+    assert code == 0, err
+    values = figures(out)
+    if start is None:
+        assert values["vstore_v"] == pytest.approx(vstore, abs=1e-6)
+        assert "start_s" not in values
+    else:
+        # ngspice stops at the first time point past the level, at most one 20 us step on
+        assert vstore < values["vstore_v"] < vstore + slope * 20e-6
+        assert values["start_s"] == pytest.approx(start, rel=1e-5)
+
+
+def decay(capsys, folder):
+    try:
+        decay_main([str(folder)])
+        code = 0
+    except SystemExit as stop:
+        code = stop.code
+    out, err = capsys.readouterr()
+    return code, out, err
+
+
+@pytest.mark.parametrize("names", [("a", "b"), ("b", "a")])
+def test_decay_prints_every_cycle_against_hand_calculation(capsys, tmp_path, names):
+    steep, leaky = names
+    write_conduction(tmp_path, {steep: (40, 0.0), leaky: (20, 0.03)})
+
+    code, out, err = decay(capsys, tmp_path)
+
+    assert code == 0, err
+    lines = out.splitlines()[1:]
+    time = grid()
+    assert len(lines) == SETTLE + 2 * WINDOW
+    for index, line in enumerate(lines):
+        cycle, points, storage, drop, reverse = line.split()
+        assert int(cycle) == index
+        assert int(points) == np.count_nonzero((time >= index * PERIOD) & (time < (index + 1) * PERIOD))
+        assert float(storage) == pytest.approx(1e9 * AMPLITUDE * PERIOD / math.pi, rel=1e-3)
+        assert float(drop) == pytest.approx(drop_by_hand(40), rel=1e-3)
+        assert float(reverse) == pytest.approx(3, rel=1e-3)
+
+
+@pytest.mark.parametrize("spoil, message", [
+    (lambda folder: (folder / "conduction.raw").unlink(), "0 of steady.raw, conduction.raw"),
+    (lambda folder: (folder / "run.log").write_text("bench_period = ten\n"), "is not a number"),
+])
+def test_decay_without_a_readable_run_fails(capsys, tmp_path, spoil, message):
+    write_conduction(tmp_path, {"d1": (40, 0.0)})
+    spoil(tmp_path)
+
+    code, out, err = decay(capsys, tmp_path)
+
+    assert code == 2
     assert message in err

@@ -5,13 +5,12 @@ from pathlib import Path
 
 from rumpa.errors import RumpaError, command
 from rumpa.measure.bench import read_log
-from rumpa.measure.figures import ceiling, coldstart, conduction, power, steady
+from rumpa.measure.figures import ceiling, coldstart, conduction, power, read_coldstart_log, steady
 
 BENCHES = {"ceiling": ceiling, "coldstart": coldstart, "conduction": conduction, "power": power, "steady": steady}
 
-# the cold-start deck prints bench_cycles, not the period and window lines read_log requires, and its
-# figures take the whole run, so its log is not read
-WHOLE_RUN = {"coldstart"}
+# the cold-start run has no settle and windows, and its deck prints its window, level and capacitance scale
+LOGS = {"coldstart": read_coldstart_log}
 
 
 @command
@@ -25,7 +24,7 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
 
     directory = run_folder(options.dir)
-    bench = None if options.bench in WHOLE_RUN else read_log(directory / "run.log")
+    bench = LOGS.get(options.bench, read_log)(directory / "run.log")
     figures = BENCHES[options.bench](directory, bench)
 
     # check all before printing any

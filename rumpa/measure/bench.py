@@ -5,7 +5,6 @@ from dataclasses import dataclass
 from rumpa.errors import RumpaError
 
 NAMES = ("bench_period", "bench_settle", "bench_window")
-LINE = re.compile(r"^[ \t]*(bench_period|bench_settle|bench_window)[ \t]*=(.*)$", re.IGNORECASE | re.MULTILINE)
 
 # The log gives the period to six significant digits, so the end of window 2 reckoned from it can
 # lie up to 5e-6 of the run past the last time point of a complete run; window 2 then ends there.
@@ -25,32 +24,7 @@ class Bench:
 
 def read_log(path):
     """The bench's period and its settle and window cycle counts, from the lines its .meas statements print."""
-    try:
-        text = path.read_text(errors="replace")
-    except FileNotFoundError:
-        raise RumpaError(f"{path}: no such log") from None
-    except OSError as error:
-        raise RumpaError(f"{path}: unreadable log ({error.strerror})") from None
-
-    # bench lines
-    found = {name: [] for name in NAMES}
-    for match in LINE.finditer(text):
-        found[match.group(1).lower()].append(match.group(2).strip())
-
-    # A deck that runs twice (the power bench) prints each line once a run, so repeats must agree.
-    values = {}
-    for name, texts in found.items():
-        if not texts:
-            raise RumpaError(f"{path}: 0 {name} lines; the deck must print it with .meas")
-        if len(set(texts)) != 1:
-            raise RumpaError(f"{path}: the {len(texts)} {name} lines disagree ({', '.join(texts)})")
-        try:
-            value = float(texts[0])
-        except ValueError:
-            raise RumpaError(f"{path}: {name} = {texts[0]!r} is not a number") from None
-        if not math.isfinite(value) or value <= 0:
-            raise RumpaError(f"{path}: {name} = {texts[0]} must be a positive number")
-        values[name] = value
+    values = read_lines(path, NAMES)
 
     # whole cycle counts
     counts = {}
@@ -61,6 +35,33 @@ def read_log(path):
         counts[name] = int(round(value))
 
     return Bench(values["bench_period"], counts["bench_settle"], counts["bench_window"])
+
+
+def read_lines(path, names):
+    """Positive numbers that a run's log prints as name = number, each once or repeated alike."""
+    try:
+        text = path.read_text(errors="replace")
+    except FileNotFoundError:
+        raise RumpaError(f"{path}: no such log") from None
+    except OSError as error:
+        raise RumpaError(f"{path}: unreadable log ({error.strerror})") from None
+
+    # A deck that runs twice (the power bench) prints each line once a run, so repeats must agree.
+    values = {}
+    for name in names:
+        texts = [match.strip() for match in re.findall(rf"(?im)^[ \t]*{name}[ \t]*=(.*)$", text)]
+        if not texts:
+            raise RumpaError(f"{path}: 0 {name} lines; the deck must print it")
+        if len(set(texts)) != 1:
+            raise RumpaError(f"{path}: the {len(texts)} {name} lines disagree ({', '.join(texts)})")
+        try:
+            value = float(texts[0])
+        except ValueError:
+            raise RumpaError(f"{path}: {name} = {texts[0]!r} is not a number") from None
+        if not math.isfinite(value) or value <= 0:
+            raise RumpaError(f"{path}: {name} = {texts[0]} must be a positive number")
+        values[name] = value
+    return values
 
 
 def span(path, time, bench):

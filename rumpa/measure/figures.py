@@ -1,11 +1,20 @@
+import math
+from dataclasses import dataclass
+
 import numpy as np
 
 from rumpa.errors import RumpaError
-from rumpa.measure.bench import span
+from rumpa.measure.bench import END_TOLERANCE, read_lines, span
 from rumpa.measure.raw import read
 from rumpa.measure.waveform import cut, forward, integral, mean
 
+# Two windows of a run that still settles with time constant tau differ by the remaining error times
+# (1 - a) / a, with a = exp(-window / tau). The limit on their spread therefore tightens as the windows
+# shorten, so that the remaining error stays what 1% allows for two windows of 40 cycles (DR-25). The
+# slowest storage charge of the pump's steady bench fell with 42 cycles.
 AGREEMENT_PCT = 1.0
+AGREEMENT_WINDOW = 40
+SETTLING_CYCLES = 42
 
 # a phase edge counts once it has crossed both levels, which keeps slow edges from counting twice
 LOW = 0.3
@@ -92,32 +101,81 @@ def irregular_cycles(time, phase, start, end, period):
 def steady(directory, bench):
     """The pump's steady-state figures, as the conduction bench gives them for each of its switches, and
     the efficiency: mean power into the held storage, with the control paid from it, over mean power
-    that the same source gives its matched load, over both windows."""
+    that the same source gives its matched load, over both windows, which must agree."""
     path = directory / "steady.raw"
     waves = read(path, ["istore", "pharvest", "pmatched"])
     figures = switching(path, waves, bench)
-    start, _, end = span(path, waves["time"], bench)
-    matched = mean(waves["time"], waves["pmatched"], start, end)
-    if matched <= 0:
-        raise RumpaError(f"{path}: the matched load takes {matched:.6g} W, so the efficiency has no reference")
-    figures["efficiency_pct"] = 100 * mean(waves["time"], waves["pharvest"], start, end) / matched
+    start, middle, end = span(path, waves["time"], bench)
+
+    # each window, then both
+    efficiencies = []
+    for low, high in ((start, middle), (middle, end), (start, end)):
+        matched = mean(waves["time"], waves["pmatched"], low, high)
+        if matched <= 0:
+            raise RumpaError(f"{path}: the matched load takes {matched:.6g} W, so the efficiency has no reference")
+        efficiencies.append(100 * mean(waves["time"], waves["pharvest"], low, high) / matched)
+    spread = agreement(path, "efficiency", "%", *efficiencies[:2], bench.window)
+    figures["efficiency_pct"] = efficiencies[2]
+    figures["window_agreement_pct"] = max(figures["window_agreement_pct"], spread)
     return figures
 
 
 def coldstart(directory, bench):
-    """Greatest forward bias of each well junction over the whole run in mV, and the greatest of them.
-    The run has no windows, so the bench is not used."""
+    """The storage voltage at the run's end in V, the application time in s at which the storage first
+    reached the level where it did, and the greatest forward bias of each well junction over the run in
+    mV and the greatest of them. The run ends at the window's end or once the storage passes the level."""
     path = directory / "coldstart.raw"
     nodes = [node for _, *sides in JUNCTIONS for node in sides if node != VSS]
     waves = read(path, list(dict.fromkeys(nodes)))
     waves[VSS] = np.zeros_like(waves["time"])
 
+    # storage level and start time, within the window
+    time, storage = waves["time"], waves["vst"]
+    end = bench.cycles * bench.period
+    reached = np.flatnonzero(storage >= bench.level)
+    start = crossing(time, storage, reached[0], bench.level) if len(reached) else None
+    if start is None and time[-1] < end * (1 - END_TOLERANCE):
+        raise RumpaError(
+            f"{path}: the run ends at {time[-1]:.6g} s, before the window ends at {end:.6g} s "
+            f"({bench.cycles:g} cycles of {bench.period:g} s), with the storage short of {bench.level:g} V"
+        )
+    figures = {"vstore_v": float(np.interp(min(end, time[-1]), time, storage))}
+    if start is not None and start <= end:
+        figures["start_s"] = bench.scale * start
+
     # each junction, then the worst
-    figures = {}
+    wells = {}
     for name, anode, cathode in JUNCTIONS:
-        figures[f"well_forward_mv_{name}"] = 1000 * float(np.max(waves[anode] - waves[cathode]))
-    figures["well_forward_mv"] = max(figures.values())
-    return figures
+        wells[f"well_forward_mv_{name}"] = 1000 * float(np.max(waves[anode] - waves[cathode]))
+    wells["well_forward_mv"] = max(wells.values())
+    return figures | wells
+
+
+def crossing(time, wave, index, level):
+    """The time at which a piecewise-linear wave first reaches the level, given the index of its first
+    point at or above it."""
+    if index == 0:
+        return float(time[0])
+    before, after = wave[index - 1], wave[index]
+    share = (level - before) / (after - before)
+    return float(time[index - 1] + share * (time[index] - time[index - 1]))
+
+
+COLDSTART_LINES = ("bench_cycles", "bench_period", "bench_level", "bench_scale")
+
+
+@dataclass(frozen=True)
+class ColdStart:
+    cycles: float
+    period: float
+    level: float
+    scale: float
+
+
+def read_coldstart_log(path):
+    """The cold-start window, level and capacitance scale, from the lines that the deck's control block prints."""
+    values = read_lines(path, COLDSTART_LINES)
+    return ColdStart(*(values[name] for name in COLDSTART_LINES))
 
 
 def ceiling(directory, bench):
@@ -159,7 +217,7 @@ def power(directory, bench):
     start, middle, end = span(quiet_path, quiet["time"], bench)
     first = mean(quiet["time"], supplied, start, middle)
     second = mean(quiet["time"], supplied, middle, end)
-    power_spread = agreement(quiet_path, "mean input power", "uW", 1e6 * first, 1e6 * second)
+    power_spread = agreement(quiet_path, "mean input power", "uW", 1e6 * first, 1e6 * second, bench.window)
     quiet_power = mean(quiet["time"], supplied, start, end)
 
     return {
@@ -193,19 +251,30 @@ def storage_charge(path, waves, bench):
     for low, high in ((start, middle), (middle, end)):
         time, (current,) = cut(waves["time"], [waves["istore"]], low, high)
         charges.append(1e9 * integral(time, current) * period / (high - low))
-    spread = agreement(path, "storage charge per cycle", "nC", *charges)
+    spread = agreement(path, "storage charge per cycle", "nC", *charges, bench.window)
     return sum(charges) / 2, spread
 
 
-def agreement(path, what, unit, first, second):
-    """The spread between two windows' values in % of the larger, which must stay within the limit."""
+def agreement(path, what, unit, first, second, window):
+    """The spread between two windows' values in % of the larger, which must stay within the limit for
+    windows of that many cycles."""
     larger = max(abs(first), abs(second))
     if larger == 0:
         raise RumpaError(f"{path}: {what} is zero in both windows, so their agreement can't be judged")
     spread = 100 * abs(first - second) / larger
-    if spread > AGREEMENT_PCT:
+    limit = agreement_limit(window)
+    if spread > limit:
         raise RumpaError(
             f"{path}: {what} of window 1 ({first:.6g} {unit}) and window 2 ({second:.6g} {unit}) differ by "
-            f"{spread:.3g}%, over the {AGREEMENT_PCT:g}% limit; the bench has not settled"
+            f"{spread:.3g}%, over the {limit:.3g}% limit for windows of {window} cycles; the bench has not settled"
         )
     return spread
+
+
+def agreement_limit(window):
+    """The greatest spread in % between two windows of that many cycles, at most AGREEMENT_PCT."""
+    def remaining(cycles):
+        share = math.exp(-cycles / SETTLING_CYCLES)
+        return share / (1 - share)
+
+    return min(AGREEMENT_PCT, AGREEMENT_PCT * remaining(AGREEMENT_WINDOW) / remaining(window))

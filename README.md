@@ -6,7 +6,8 @@ and 400 mV at most from a 250 ohm source, and charges an external storage capaci
 four stages, two on each side of the AC reference. Its switches are active diodes. Two comparators on
 the lowest stage decide when every switch conducts, and drivers carry the decision to the other
 stages. The repository holds the Python sizing engine `rumpa`, the cells that it netlists and draws,
-their testbenches and the sign-off configurations. doc/ holds the design manual of each cell.
+their testbenches and the sign-off configurations. doc/ holds the design manual of each cell, and
+doc/benches.rst the benches, their run lengths and the time that CI spends on each.
 
 ## Set-up and use
 
@@ -32,6 +33,7 @@ matplotlib as well (`.venv/bin/pip install matplotlib`, then `python -m rumpa.gm
 | `make check-antennas` | runs the kit's antenna rules with Magic on the drawn cells |
 | `make lef` | has Magic write the LEF abstract of the active diode into `build/lef/` |
 | `make views` | rewrites the committed `views/active_diode.lef` after a change of the layout |
+| `make margins` | writes the sign-off goals that hold each short bench's measured difference from its long form into `build/margins/` (`doc/benches.rst`); the `rebuilt` check holds `signoff/*.margins.toml` to them |
 | `make unit` | the unit tests alone |
 
 ## Tools
