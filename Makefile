@@ -3,7 +3,7 @@ export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
 BLOCKS := active_diode pump
 
-.PHONY: all venv tables sizes design netlists layouts lef views margins check-prediction check-layout-rules check-antennas signoff test unit clean
+.PHONY: all venv tables sizes design netlists layouts lef extract views margins check-prediction check-layout-rules check-antennas signoff test unit clean
 
 all: signoff
 
@@ -53,6 +53,12 @@ lef: layouts
 	  magic -dnull -noconsole -rcfile $(MAGICRC) ../../views/lef.tcl > magic.log 2>&1
 	test -s build/lef/active_diode.lef
 
+# The cell is signed off on its own reduced RC netlist: the wiring resistance of the nets in series
+# with the pass device and the capacitance of all nets (doc/active_diode.rst, RC extraction).
+extract: layouts
+	$(PYTHON) -m rumpa.layout.extract build/gds/active_diode.gds --cell active_diode \
+	  --ports "A K VDDC VSS PH INH" --nets "A K" --names G --out build/extracted/active_diode.spice
+
 # refresh the committed views after a change of the layout
 views: lef
 	cp build/lef/active_diode.lef views/active_diode.lef
@@ -64,7 +70,7 @@ margins: venv
 	$(PYTHON) -m rumpa.checks.short_forms goals signoff/pump.toml benches/short_forms/pump.csv --schematic \
 	  --out build/margins/pump.margins.toml
 
-signoff: tables netlists layouts lef margins
+signoff: tables netlists layouts lef extract margins
 	for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
 
 unit: tables

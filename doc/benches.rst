@@ -225,50 +225,50 @@ added.
      - ``conduction``, 220 and 400 mV at 1.2 V, every corner
      - 6
      - 75
-     - 15
-     - 3
+     - 29
+     - 6
    * - cell
      - ``conduction``, 40 mismatch samples at tt, 220 mV, 1.2 V
      - 40
      - 75
-     - 102
-     - 3
+     - 183
+     - 6
    * - cell
      - ``conduction``, 40 samples at tt, 220 mV, 1.5 V, windows of 40
      - 40
      - 115
-     - 159
-     - 4
+     - 238
+     - 7
    * - cell
      - ``conduction``, 400 mV at 1.2 V, windows of 40, every corner
      - 3
      - 115
-     - 10
-     - 3
+     - 14
+     - 5
    * - cell
      - ``conduction``, VDDC 0.6, 0.7 and 0.8 V, long pre-charge, every corner
      - 9
      - 210
-     - 56
-     - 9
+     - 80
+     - 13
    * - cell
      - ``conduction_d3n``, ``ceiling``, ``power``
      - 12
      - 75, 90, 2 x 115
-     - 47
-     - 6
+     - 75
+     - 10
    * - cell
      - ``offset``, 40 samples
      - 40
      - one 100 ms ramp
-     - 92
-     - 3
+     - 180
+     - 7
    * - cell
      - faults ``pass_shrunk``, ``comparator_swapped`` and its two companions
      - 15
      - as their rows
-     - 45
-     - 5
+     - 56
+     - 6
    * - pump
      - ``steady``, 220 and 400 mV at 1.2 V, every corner
      - 6
@@ -309,17 +309,54 @@ added.
      -
      - 205
      -
-     - 3022
+     - 3351
      - 185
 
-The two sign-off runs took 11.9 and 41.6 processor minutes as ``time`` counts them, DRC, LVS,
-extraction and the post scripts included. A steady run of the pump takes 78 to 178 s at ss_cold
-against 35 to 64 s at the other corners. The same sign-off at 39fe15e with today's lock took 19.4
-and 155 processor minutes. There the cold-start run at ff_hot and 350 mV alone took 1731 s, the
-steady run at ss_cold, 400 mV and 1.65 V took about 29 minutes, nearly all of it in its pre-charge
-at a tenth of the capacitance, and the steady run at tt, 400 mV and 1.65 V gave no value.
+The two sign-off runs took 17.2 and 41.6 processor minutes as ``time`` counts them, DRC, LVS,
+extraction and the post scripts included. The cell runs on its own RC netlist (``doc/active_diode.rst``,
+RC extraction), which costs it 855 s of analysis against 526 s on the capacitance-only extraction. A
+steady run of the pump takes 78 to 178 s at ss_cold against 35 to 64 s at the other corners. The
+same sign-off at 39fe15e with today's lock took 19.4 and 155 processor minutes. There the cold-start
+run at ff_hot and 350 mV alone took 1731 s, the steady run at ss_cold, 400 mV and 1.65 V took about
+29 minutes, nearly all of it in its pre-charge at a tenth of the capacitance, and the steady run at
+tt, 400 mV and 1.65 V gave no value.
+
+The pump has no layout yet. On its extracted netlist each run will cost what its schematic run costs
+times the ratio that the cell shows, 1.6 times on the project's RC netlist of the nets in series with
+the pass devices and about 4.8 times on ``signoff``'s own RC extraction (``conduction`` at tt, 43 s
+against 206 s for the same six runs). The pump's 2496 s on the schematic would so become about
+4000 s, some 67 processor minutes, on a netlist reduced the same way, and some 200 on ``signoff``'s
+own. The estimate leaves out what the wiring capacitance adds over the schematic, which the cell has
+no schematic-only run to show. The pump layout should therefore start from the same reduction, the wiring resistance of the
+eight pass devices' terminals and the capacitance of all nets. The test extraction of one slave with
+its start-up device is not made yet, since no slave is drawn.
 
 CI on two cores
 ~~~~~~~~~~~~~~~
 
-CI_TIMING
+``.ci/run`` ran on a clean clone with an empty ``HOME``, held to two cores with ``taskset -c 0,1``
+and a bare ``PATH``: ``env -i HOME=EMPTY PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=/opt/pdk
+PDK=sky130A taskset -c 0,1 bash .ci/run``, timed with ``/usr/bin/time``.
+
+.. list-table:: CI on two cores
+   :header-rows: 1
+
+   * - Commit
+     - Cell extraction
+     - Wall time
+     - Processor time
+     - Exit
+   * - 39fe15e, before the short forms (the run reported in the issue of bench cost)
+     - capacitance only
+     - 7541 s
+     -
+     - 0
+   * - 32b8657, short forms
+     - capacitance only
+     - 1802 s
+     - 3332 s user, 52 s system
+     - 0
+
+At 32b8657 the pump's rows took 1260 s of the run and the cell's rows and faults 374 s, as
+``signoff`` prints them; the rest, the virtual environment, the tables, 437 unit tests and the
+prediction, layout and antenna checks, took about 170 s.

@@ -239,6 +239,9 @@ Attempts at ss_cold
 -------------------
 
 The row asks for 0.5 V from 350 mV in the window at every corner. At ss_cold it is out of reach.
+Each attempt has a record of its own under ``doc/cold_start_attempts/``, with the change, the
+capacitance, the command and the figure. The project row ``cold_start_met_corners`` holds the same
+figure at tt and ff_hot, so that those corners keep gating once the locked row names the records.
 
 .. list-table::
    :header-rows: 1

@@ -264,8 +264,8 @@ rows it was signed off on.
        ``tests/test_measure.py::test_ceiling_counts_cycles_with_the_gate_on_in_reverse``,
        ``test_ceiling_gate_just_past_zero_reverse_bias`` and ``test_ceiling_failures``.
 
-Budget findings
----------------
+Cold start and budget findings
+------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -276,6 +276,26 @@ Budget findings
      - Severity
      - Fix
      - Covered by
+   * - DR-19
+     - Cold start at ss_cold from 350 mV reaches under a sixth of the 0.5 V row in the 20 s window,
+       since the switches of a discharged ladder each see less gate drive than 1 nA per um needs.
+     - medium
+     - None within the allowed devices. The row stands at ss_cold as out of reach with its three
+       recorded attempts and best figure, a project row keeps tt and ff_hot gating, and the bench
+       prints the start time where the storage reaches 0.5 V.
+     - ``doc/cold_start_attempts/`` (one file for each attempt); ``pump:spec:cold_start/schematic``
+       on ``signoff/pending`` with 0.0786 V; the project row ``pump:spec:cold_start_met_corners``;
+       ``start_s`` of ``rumpa.measure coldstart`` and its tests in ``tests/test_measure.py``.
+   * - DR-20
+     - The cell's sign-off on ``signoff``'s RC extraction took 184 processor minutes, one cold-start
+       run 1731 s, and a steady run at ss_cold, 400 mV and 1.65 V storage about 29 minutes, against
+       120 processor minutes for the whole of CI.
+     - high
+     - Short forms of the steady benches with a pre-charge that skips the tenth of the capacitance on
+       the pump, a cold-start run that ends at its level, and the cell signed off on the project's
+       own RC netlist with the wiring resistance of the nets in series with the pass device.
+     - ``doc/benches.rst``, Run time, with CI timed on two cores; ``doc/active_diode.rst``, RC
+       extraction, with ``doc/rc_extraction/active_diode.csv``; ``tests/test_extract.py``.
    * - DR-24
      - The pump's rows took about 109 processor minutes on the schematic, the new reverse points and
        faults would have added about 130 more, against 60 for the pump on the RC netlist.

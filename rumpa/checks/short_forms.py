@@ -86,7 +86,7 @@ def compare(long_folder, short_folder, benches):
     short_runs = {key: log for key, log in runs(short_folder).items() if key[0] in benches}
     records, lacking, covered = [], [], set()
     for (bench, point), short_log in short_runs.items():
-        key = (bench, COUNTS.sub("", point))
+        key = (bench, point) if (bench, point) in long_runs else (bench, COUNTS.sub("", point))
         covered.add(key)
         long_log = long_runs.get(key)
         if long_log is None:

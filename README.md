@@ -31,6 +31,7 @@ matplotlib as well (`.venv/bin/pip install matplotlib`, then `python -m rumpa.gm
 | `make layouts` | draws the layouts into `build/gds/` |
 | `make check-layout-rules` | runs the project's layout rule script on the drawn cells |
 | `make check-antennas` | runs the kit's antenna rules with Magic on the drawn cells |
+| `make extract` | has Magic extract the active diode's RC netlist, with the wiring resistance of the nets in series with its pass device, into `build/extracted/`, which the sign-off simulates (`doc/active_diode.rst`, RC extraction) |
 | `make lef` | has Magic write the LEF abstract of the active diode into `build/lef/` |
 | `make views` | rewrites the committed `views/active_diode.lef` after a change of the layout |
 | `make margins` | writes the sign-off goals that hold each short bench's measured difference from its long form into `build/margins/` (`doc/benches.rst`); the `rebuilt` check holds `signoff/*.margins.toml` to them |
@@ -42,7 +43,7 @@ matplotlib as well (`.venv/bin/pip install matplotlib`, then `python -m rumpa.gm
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the benches over corners and mismatch, planted faults |
 | ngspice | every simulation |
-| Magic and netgen | extraction and LVS, run by `signoff`; Magic also runs the antenna rules, which `signoff` does not |
+| Magic and netgen | extraction and LVS, run by `signoff`; Magic also runs the antenna rules, which `signoff` does not, and the active diode's RC extraction |
 | KLayout | DRC with the kit's deck, run by `signoff` |
 
 `PDK_ROOT` must point at the folder that holds sky130A. The Python packages come from PyPI as
