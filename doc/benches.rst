@@ -356,6 +356,11 @@ PDK=sky130A taskset -c 0,1 bash .ci/run``, timed with ``/usr/bin/time``.
      - 1802 s
      - 3332 s user, 52 s system
      - 0
+   * - 70c2c0f, the cell on its own RC netlist
+     - project's RC netlist
+     - 2334 s, with a pump sign-off sharing the machine's other cores
+     - 3820 s user, 59 s system
+     - 0
 
 At 32b8657 the pump's rows took 1260 s of the run and the cell's rows and faults 374 s, as
 ``signoff`` prints them; the rest, the virtual environment, the tables, 437 unit tests and the

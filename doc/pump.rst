@@ -202,7 +202,8 @@ gave 27.89 mV and 0.426% at worst over the ten mismatch samples at tt, 220 mV an
 At 1.5 and 1.65 V storage D1P conducts backwards by more than the 5% that the locked rows allow, and
 at 1.65 V D1N comes within 0.02 points of it (4.99% at ss_cold). D1P's loop reaches its current zero
 before D4N ends phase b, and its margin shrinks as its half drive gains on D4N's full drive with the
-storage (DR-18).
+storage (DR-18). Sizes that hold the slaves' band up to the clamp's knee meet both rows, but at twice
+the run time, through the chatter below (``doc/sizing.rst``, Band over the storage range).
 
 .. list-table:: Worst reverse share (%) at 1.5 and 1.65 V storage, schematic, same run
    :header-rows: 1

@@ -179,104 +179,132 @@ Pump switches
 -------------
 
 Only the two active diodes decide when a phase ends, so each slave's on-resistance is held within a
-band of the one that senses its phase, at every corner: at most 1.6 times it for the drop row, and
-at least 0.62 times it, since a stronger slave reaches its current zero early and conducts backwards
-until the sensed switch turns off (DR-12). D4N senses phase b (D2N, D1P, D3P) with its gate driven
-by the whole storage, and D3N phase t (D1N, D2P, D4P) with three quarters of it. Each slave's gate
-swings between ``VSS`` and ``VDDC`` against a source at a fixed share of the storage, so its drive
-is that share of 1.2 V.
+band of the one that senses its phase (DR-12). D4N senses phase b (D2N, D1P, D3P) with its gate
+driven by the whole storage, and D3N phase t (D1N, D2P, D4P) with three quarters of it. Each slave's
+gate swings between ``VSS`` and ``VDDC`` against a source at a fixed share of the storage, so its
+drive is that share of the storage. The sizer reads R times W at 50 mV across from the tables for
+every model and length of the design targets and divides it by the sensed switch's resistance. The
+ratio must stay at or above the band's lower edge at every corner at every storage of the storage
+range, in steps of 0.1 V, and at or under its upper edge at every corner at the drop row's storage.
+Each phase has a band of its own (``[pump_switches]`` of ``design/targets.toml``).
 
-The band's lower edge was half at first. With it, D1P and D1N came out at 0.555 and 0.528 of their
-sensed switch's resistance at ff_hot and took 6.84% and 6.66% of their forward charge backwards at
-400 mV on the pump's steady bench (``doc/pump.rst``). The edge is now 0.62, the highest at which D3P
-still has a length that fits under its leakage bound.
+.. list-table:: Targets
+   :header-rows: 1
 
-For every model and length of the design targets the sizer reads R times W at the drive and 50 mV
-across at each corner, divides by the sensed switch's resistance, and sets the width that puts the
-geometric middle of the three ratios at the band's. A candidate fits where the ratios span no more
-than the band, 2.58 times, after the width is snapped to the grid. Where a switch sits with its gate
-at its source while reverse biased (D3P, D4P), its off-state charge at ff must also stay under 1% of
-the forward charge (DR-3, DR-13): the sizer integrates W times ID/W at zero gate voltage over the
-reverse voltage that the ideal-switch ladder solve puts across it in one cycle, and divides by the
-solve's charge per cycle. The smallest gate area that fits is chosen.
+   * - Entry
+     - Value
+   * - ``band``, phase b and phase t
+     - 0.62 to 1.6 of the sensed switch's resistance
+   * - ``storage_range``
+     - 1.2 V, the drop row's storage alone
+   * - ``wake_supplies``
+     - 0.44, 0.6, 0.7, 0.8 and 1.0 V, reported only
 
-.. list-table:: Slave switches at 220 mV and 1.2 V storage (ratio is R over the sensed switch's R)
+The width puts the geometric middle of the least ratio over the range and the greatest at the drop
+row's storage at the band's. A candidate fits where their spread is within the band's after the
+width is snapped to the grid. Where a switch sits with its gate at its source while reverse biased
+(D3P, D4P), its off-state charge at ff must also stay under 1% of the forward charge (DR-3, DR-13):
+the sizer integrates W times ID/W at zero gate voltage over the reverse voltage that the ideal-switch
+ladder solve puts across it in one cycle, and divides by the solve's charge per cycle. The smallest
+gate area that fits is chosen.
+
+.. list-table:: Slave switches, ratio of R to the sensed switch's R at 1.2 V (``python -m rumpa.sizing``, ``sizer.report["pump"]``)
    :header-rows: 1
 
    * - Position
      - Model
-     - W (um)
-     - L (um)
-     - Drive (V)
+     - W / L (um)
      - tt
      - ss_cold
      - ff_hot
      - Off-state charge at ff
    * - D2N
      - nfet_01v8_lvt
-     - 8.41
-     - 0.35
-     - 0.90
+     - 8.41 / 0.35
      - 0.975
      - 1.100
      - 0.900
      -
    * - D1N
      - nfet_01v8_lvt
-     - 85.68
-     - 2
-     - 0.60
+     - 85.68 / 2
      - 0.842
      - 1.453
      - 0.683
      -
    * - D1P
      - nfet_01v8_lvt
-     - 267.57
-     - 4
-     - 0.60
+     - 267.57 / 4
      - 0.857
      - 1.466
      - 0.676
      -
    * - D2P
      - pfet_01v8_lvt
-     - 15.96
-     - 0.35
-     - 0.90
+     - 15.96 / 0.35
      - 0.886
      - 1.355
      - 0.732
      -
    * - D3P
      - pfet_01v8_lvt
-     - 218.68
-     - 2
-     - 0.90
+     - 218.68 / 2
      - 0.842
      - 1.579
      - 0.627
      - 0.70%
    * - D4P
      - pfet_01v8_lvt
-     - 12.555
-     - 0.5
-     - 1.20
+     - 12.555 / 0.5
      - 0.959
      - 1.112
      - 0.892
      - 0.65%
 
-Every position is nearest its band's edge at ff_hot, which the sizes file records as its corner.
-The half-drive positions span most of the band, since at 0.6 V of drive the LVT devices' resistance
-moves about twice between ss_cold and ff_hot. A longer channel narrows that spread: at D1P it is 3.51
-at L 1 um, 2.60 at 2 um and 2.17 at 4 um, so D1N takes L 2 um and D1P L 4 um. A PMOS at D1P does not
-fit at any length (pfet_01v8_lvt spans 17 times or more), so D1P is an NMOS. pfet_01v8 fits at no
-position. At D3P the pfet_01v8_lvt of L 0.35 um fits the band but leaks 11.6%, the lengths of 0.5 to
-1 um span 2.61 to 2.76 times, and D3P takes L 2 um at 0.70%. D4P takes L 0.5 um against 3.3% at
-L 0.35 um. No position needed the tracking drive that a switch outside its band would have asked
-for. The figures come from ``python -m rumpa.sizing`` on the tables of ``make tables``
-(``sizer.report["pump"]``).
+A longer channel narrows the spread over the corners: at D1P it is 3.51 at L 1 um, 2.60 at 2 um and
+2.17 at 4 um, so D1N takes L 2 um and D1P L 4 um. A PMOS at D1P fits at no length, so D1P is an NMOS.
+pfet_01v8 fits at no position. At D3P the pfet_01v8_lvt of L 0.35 um fits the band but leaks 11.6%,
+and D3P takes L 2 um at 0.70%.
+
+Band over the storage range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A slave's ratio falls as the storage rises, most at half drive, since its drive gains on the sensed
+switch's (DR-18). By the tables D1P falls from 0.68 at 1.2 V to 0.44 at 1.7 V at ff_hot, and D1N to
+0.51, D3P to 0.47. At ff_hot, 400 mV and 1.65 V storage D1P conducted backwards by 6.81%
+(``doc/pump.rst``), the locked rows at 1.5 and 1.65 V fail, and they stay on ``signoff/pending``.
+
+The range was tried up to the clamp's knee, 1.7 V, with bands of 0.62 to 2.5 for phase b and 0.55 to
+1.6 for phase t. The upper edge of phase b can be higher because D4N's own drop is about half of
+D3N's (13.8 against 26.5 mV at ss_cold, 220 mV and 1.2 V). The lower edges came from
+``signoff sim signoff/pump.toml steady --schematic --corner ff_hot --at vpeak=0.4 --at vdd=1.65`` on
+copies of the schematic with one width changed: D1P at 0.73 of D4N's resistance took 0.55%, D3P at
+0.47 5.1%, D1N at 0.57 of D3N's 2.9%. The sizer then chose D2N 6.13 / 0.35, D1N 78.32 / 2, D1P
+172.55 / 4, D2P 16.94 / 0.35, D3P 151.435 / 2 and D4P 13.335 / 0.5 um, with D3P held at L 2 um, since
+at L 0.7 um the passive pump carried too little through it and the cold start at tt reached 0.486 V.
+``signoff run signoff/pump.toml`` on that schematic met every steady row: the reverse share at worst
+2.16% at 1.2 V, 4.29% at 1.5 V and 3.60% at 1.65 V, the drop 29.5 mV, the efficiency 58.2%, and the
+cold start at tt reached 0.5 V at 19.2 s of the 20 s window.
+
+It also left the phase-b slaves at 2.27 to 2.28 of D4N's resistance at ss_cold, where they lag D4N at
+the end of the phase, and the phase-end chatter (``doc/pump.rst``) then struck in every cycle at
+ss_cold, 220 and 400 mV, and in some mismatch samples at tt. The pump's sign-off took 104 processor
+minutes against 42, and its runs at ss_cold and 400 mV up to 612 s, which puts CI over its
+60 minutes on two cores. The committed range therefore stops at 1.2 V, and the rows at 1.5 and
+1.65 V wait for a drive that tracks the sensed switch, or for an end to the chatter, either of which
+would let the band hold to the knee without the lag.
+
+Wake supplies
+~~~~~~~~~~~~~
+
+The sizer also reports each slave's ratio at the wake supplies, with the storage at the same level
+as ``VDDC`` (``sizer.report["pump"][NAME]["wake"]``). There no size can follow the sensed switch.
+The phase-t slaves D2P and D4P keep their whole drive or three quarters of it against D3N's three
+quarters of a smaller one, and fall to 0.36 of D3N's resistance at 0.8 V and to 0.01 at 0.44 V. The
+half-drive slaves grow far weaker than their sensed switch instead. ``tracking_below`` gives the
+highest wake supply at which a slave leaves its band: 1.0 V for D2P, 0.8 V for D4P and 0.6 V for
+D3P. Such a slave's drive would have to track its sensed switch through a replica, which is not
+built; the reverse charge while the control wakes stands as ``rumpa:wake_reverse_charge``.
 
 Start-up devices
 ----------------

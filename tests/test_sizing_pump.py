@@ -7,7 +7,7 @@ import pandas
 import pytest
 
 from rumpa.errors import RumpaError
-from rumpa.sizing import PUMP_POSITIONS, Sizer, nearest_edge, read_spec, read_targets
+from rumpa.sizing import PUMP_POSITIONS, Sizer, lowest, nearest_edge, read_spec, read_targets, storage_levels
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "signoff" / "active_diode.limits.toml"
@@ -66,57 +66,123 @@ def test_gate_drive_by_hand(sized, name):
         assert sizer.report["pump"][name]["ratios"][corner.name] == pytest.approx(slave / sensed, rel=1e-9)
 
 
+def band_of(sizer, name):
+    switches = sizer.targets["pump_switches"]
+    return switches["band"][switches[name]["phase"]]
+
+
 @pytest.mark.parametrize("name", PUMP_POSITIONS)
 def test_slave_stays_in_the_band_at_its_smallest_gate(sized, name):
     sizer, sizes = sized
     switches = sizer.targets["pump_switches"]
-    low, high = switches["band"]
+    low, high = band_of(sizer, name)
     report = sizer.report["pump"][name]
     chosen = sizes["pump"][name]
+    pass_device = sizes["switch_n"]["pass"]
 
-    assert all(low <= ratio <= high for ratio in report["ratios"].values())
+    assert all(ratio <= high for ratio in report["ratios"].values())
+    assert all(ratio >= low for ratio in report["lows"].values())
     assert report["spread"] <= high / low
     assert chosen["w"] / chosen["fingers"] <= switches["finger_width"]
-    assert chosen["corner"] == nearest_edge(report["ratios"], switches["band"])[0]
+    assert chosen["corner"] == nearest_edge(report["lows"], report["ratios"], band_of(sizer, name))[0]
     if switches[name]["idles"]:
         assert report["leakage_share"] <= switches["leakage_share"]
 
-    sensed = {corner.name: sizer.resistance_width(corner, sizes["switch_n"]["pass"]["w"], DRIVES[name][1])
-              for corner in sizer.spec.corners}
+    # the lower edge holds at every storage of the range, by the tables alone
+    for storage in storage_levels(switches["storage_range"]):
+        drive, sensed_drive = DRIVES[name][0] * storage / 1.2, DRIVES[name][1] * storage / 1.2
+        for corner in sizer.spec.corners:
+            slave = sizer.resistance_width(corner, chosen["w"], drive, chosen["model"], chosen["l"])
+            sensed = sizer.resistance_width(corner, pass_device["w"], sensed_drive)
+            assert slave / sensed >= low * (1 - 1e-9)
 
     # every smaller gate that fits the band leaks over the bound
     for model in switches[name]["models"]:
         for length in switches["lengths"]:
-            other = sizer.pump_candidate(name, model, length, sensed)
+            other = sizer.pump_candidate(name, model, length, pass_device)
             if other["fits"] and other["w"] * other["l"] < chosen["w"] * chosen["l"]:
                 assert switches[name]["idles"]
                 assert sizer.off_charge_share(name, model, length, other["w"]) > switches["leakage_share"]
 
 
+def banded(restrict, phase, low, high, storage_range=None):
+    def edit(switches):
+        restrict(switches)
+        switches["band"][phase] = [low, high]
+        if storage_range is not None:
+            switches["storage_range"] = storage_range
+    return edit
+
+
 @pytest.mark.parametrize("name", PUMP_POSITIONS)
 def test_band_edges_just_past_the_chosen_ratios(sized, name):
     sizer, sizes = sized
-    ratios = sizer.report["pump"][name]["ratios"].values()
-    lowest, highest = min(ratios), max(ratios)
+    report = sizer.report["pump"][name]
+    least, greatest = report["lowest"]["ratio"], max(report["ratios"].values())
+    phase = sizer.targets["pump_switches"][name]["phase"]
     restrict = only_chosen(sizes, name)
     pass_device = sizes["switch_n"]["pass"]
     keys = ("model", "w", "l", "fingers")
 
-    def band(low, high):
-        def edit(switches):
-            restrict(switches)
-            switches["band"] = [low, high]
-        return edit
-
     # a band a hair wider than the ratios on both sides keeps their middle, and so the width
-    size, _ = edited(sizer, band(lowest / (1 + HAIR), highest * (1 + HAIR))).size_slave(name, pass_device)
+    edit = banded(restrict, phase, least / (1 + HAIR), greatest * (1 + HAIR))
+    size, _ = edited(sizer, edit).size_slave(name, pass_device)
     assert [size[key] for key in keys] == [sizes["pump"][name][key] for key in keys]
 
     # either edge moved a hair inside the ratios
-    for low, high in ((lowest * (1 + HAIR) ** 2, highest * (1 + HAIR)),
-                      (lowest / (1 + HAIR), highest / (1 + HAIR) ** 2)):
+    for low, high in ((least * (1 + HAIR) ** 2, greatest * (1 + HAIR)),
+                      (least / (1 + HAIR), greatest / (1 + HAIR) ** 2)):
         with pytest.raises(RumpaError, match=f"pump position {name}: the best spread"):
-            edited(sizer, band(low, high)).size_slave(name, pass_device)
+            edited(sizer, banded(restrict, phase, low, high)).size_slave(name, pass_device)
+
+
+@pytest.mark.parametrize("storage", [1.2, 1.7])
+def test_lower_edge_just_past_the_ratio_at_either_end_of_the_range(sized, storage):
+    sizer, sizes = sized
+    name = "d1p"
+    chosen = sizes["pump"][name]
+    restrict = only_chosen(sizes, name)
+    pass_device = sizes["switch_n"]["pass"]
+    at_drop = max(sizer.report["pump"][name]["ratios"].values())
+    units = sizer.slave_units(name, chosen["model"], chosen["l"], pass_device, storage)
+    least = min(units.values()) / chosen["w"]
+
+    # with the range shrunk to one storage level, a band a hair wider than the ratios keeps the width,
+    # and its lower edge a hair over the ratio there fails
+    size, report = edited(sizer, banded(restrict, "b", least / (1 + HAIR), at_drop * (1 + HAIR),
+                                        [storage, storage])).size_slave(name, pass_device)
+    assert size["w"] == chosen["w"]
+    assert report["lowest"]["storage"] == storage
+    with pytest.raises(RumpaError, match=f"pump position {name}: the best spread"):
+        edited(sizer, banded(restrict, "b", least * (1 + HAIR) ** 2, at_drop * (1 + HAIR),
+                             [storage, storage])).size_slave(name, pass_device)
+
+
+@pytest.mark.parametrize("values, key", [
+    ({("tt", 1.2): 0.9, ("ff_hot", 1.7): 0.6, ("ss_cold", 1.7): 0.8}, ("ff_hot", 1.7)),
+    ({("ss_cold", 1.7): 0.8, ("ff_hot", 1.7): 0.6, ("tt", 1.2): 0.9}, ("ff_hot", 1.7)),
+    ({("ff_hot", 1.2): 0.5, ("ff_hot", 1.7): 0.6}, ("ff_hot", 1.2)),
+    ({("ff_hot", 1.7): 0.6, ("ff_hot", 1.2): 0.5}, ("ff_hot", 1.2)),
+])
+def test_least_ratio_over_corners_and_storage_in_either_order(values, key):
+    assert lowest(values) == (key, values[key])
+
+
+def test_storage_levels_hold_both_ends():
+    assert storage_levels([1.2, 1.7]) == pytest.approx([1.2, 1.3, 1.4, 1.5, 1.6, 1.7])
+    assert storage_levels([1.5, 1.5]) == [1.5]
+
+
+@pytest.mark.parametrize("name", ["d2p", "d4p"])
+def test_wake_tracking_below_the_highest_supply_under_the_lower_edge(sized, name):
+    sizer, sizes = sized
+    report = sizer.report["pump"][name]
+    low, _ = band_of(sizer, name)
+    under = [supply for supply, ratios in report["wake"].items() if min(ratios.values()) < low]
+
+    assert under and report["tracking_below"] == max(under)
+    above = [supply for supply in report["wake"] if supply > report["tracking_below"]]
+    assert all(min(report["wake"][supply].values()) >= low for supply in above)
 
 
 @pytest.mark.parametrize("name", ["d3p", "d4p"])
@@ -160,18 +226,18 @@ def test_off_charge_of_d4p_by_hand(sized):
     assert sizer.report["pump"]["d4p"]["leakage_share"] == pytest.approx(off_charge / forward_charge, rel=1e-3)
 
 
-@pytest.mark.parametrize("ratios, corner", [
-    ({"tt": 1.0, "ss_cold": 0.55, "ff_hot": 1.4}, "ss_cold"),
-    ({"ff_hot": 1.4, "ss_cold": 0.55, "tt": 1.0}, "ss_cold"),
-    ({"tt": 1.0, "ss_cold": 0.6, "ff_hot": 1.5}, "ff_hot"),
-    ({"ff_hot": 1.5, "ss_cold": 0.6, "tt": 1.0}, "ff_hot"),
-    ({"tt": 0.45, "ss_cold": 0.6, "ff_hot": 1.5}, "tt"),
+@pytest.mark.parametrize("lows, highs, corner", [
+    ({"tt": 1.0, "ss_cold": 0.55, "ff_hot": 1.0}, {"tt": 1.0, "ss_cold": 0.9, "ff_hot": 1.4}, "ss_cold"),
+    ({"ff_hot": 1.0, "ss_cold": 0.55, "tt": 1.0}, {"ff_hot": 1.4, "ss_cold": 0.9, "tt": 1.0}, "ss_cold"),
+    ({"tt": 1.0, "ss_cold": 0.6, "ff_hot": 1.0}, {"tt": 1.0, "ss_cold": 0.9, "ff_hot": 1.5}, "ff_hot"),
+    ({"ff_hot": 1.0, "ss_cold": 0.6, "tt": 1.0}, {"ff_hot": 1.5, "ss_cold": 0.9, "tt": 1.0}, "ff_hot"),
+    ({"tt": 0.45, "ss_cold": 0.6, "ff_hot": 1.0}, {"tt": 0.8, "ss_cold": 0.9, "ff_hot": 1.5}, "tt"),
 ])
-def test_worst_corner_is_nearest_an_edge_in_either_order(ratios, corner):
-    picked, distance = nearest_edge(ratios, [0.5, 1.6])
+def test_worst_corner_is_nearest_an_edge_in_either_order(lows, highs, corner):
+    picked, distance = nearest_edge(lows, highs, [0.5, 1.6])
 
     assert picked == corner
-    assert distance == pytest.approx(min(math.log(ratios[corner] / 0.5), math.log(1.6 / ratios[corner])))
+    assert distance == pytest.approx(min(math.log(lows[corner] / 0.5), math.log(1.6 / highs[corner])))
 
 
 def test_no_candidate_fits_fails(sized):
@@ -252,8 +318,11 @@ def drop_line(start):
 @pytest.mark.parametrize("edit, message", [
     (lambda text: text[:text.index("[pump_switches]")], r"need a \[pump_switches\] table"),
     (drop_line("d4p ="), "no d4p"),
-    (in_section("band = [0.62, 1.6]", "band = [1.6, 0.62]"), "band must be"),
-    (in_section("band = [0.62, 1.6]", 'band = "wide"'), "band must be"),
+    (in_section("b = [0.62, 1.6]", "b = [1.6, 0.62]"), "band of phase b must be"),
+    (in_section("band = { b = [0.62, 1.6], t = [0.62, 1.6] }", 'band = "wide"'), "band must give each phase"),
+    (in_section(", t = [0.62, 1.6] }", " }"), "band must give each phase"),
+    (in_section("storage_range = [1.2, 1.2]", "storage_range = [1.7, 1.2]"), "storage_range must be"),
+    (in_section("wake_supplies = [0.44", "wake_supplies = [-0.44"), "wake_supplies must be"),
     (in_section("leakage_share = 0.01", "leakage_share = -0.01"), "leakage_share must be"),
     (in_section("lengths = [0.35", "lengths = [0.3"), "lengths must be"),
     (in_section('d2n = { phase = "b"', 'd2n = { phase = "x"'), "d2n has phase"),

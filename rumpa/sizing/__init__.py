@@ -99,14 +99,27 @@ def number(item):
 
 
 def check_pump_switches(path, switches):
-    """Fails unless [pump_switches] holds the band, the bounds, the lengths and every slave position."""
+    """Fails unless [pump_switches] holds the band of each phase, the storage range, the wake supplies,
+    the bounds, the lengths and every slave position."""
     where = f"{path}: [pump_switches]"
-    unknown = sorted(set(switches) - {"band", "leakage_share", "finger_width", "lengths", *PUMP_POSITIONS})
+    known = {"band", "storage_range", "wake_supplies", "leakage_share", "finger_width", "lengths", *PUMP_POSITIONS}
+    unknown = sorted(set(switches) - known)
     if unknown:
         raise RumpaError(f"{where}: unknown entries {', '.join(unknown)}")
-    band = switches.get("band")
-    if not (isinstance(band, list) and len(band) == 2 and all(map(number, band)) and 0 < band[0] < band[1]):
-        raise RumpaError(f"{where}: band must be two positive numbers, the lower first, not {band!r}")
+    bands = switches.get("band")
+    if not (isinstance(bands, dict) and set(bands) == set(SENSED)):
+        raise RumpaError(f"{where}: band must give each phase ({', '.join(SENSED)}) its edges, not {bands!r}")
+    for phase, band in bands.items():
+        if not (isinstance(band, list) and len(band) == 2 and all(map(number, band)) and 0 < band[0] < band[1]):
+            raise RumpaError(f"{where}: band of phase {phase} must be two positive numbers, the lower first, "
+                             f"not {band!r}")
+    storage = switches.get("storage_range")
+    if not (isinstance(storage, list) and len(storage) == 2 and all(map(number, storage))
+            and 0 < storage[0] <= storage[1]):
+        raise RumpaError(f"{where}: storage_range must be two positive voltages, the lower first, not {storage!r}")
+    wake = switches.get("wake_supplies")
+    if not (isinstance(wake, list) and wake and all(number(supply) and supply > 0 for supply in wake)):
+        raise RumpaError(f"{where}: wake_supplies must be a list of positive voltages, not {wake!r}")
     for key in ("leakage_share", "finger_width"):
         if not (number(switches.get(key)) and switches[key] > 0):
             raise RumpaError(f"{where}: {key} must be a positive number, not {switches.get(key)!r}")
@@ -130,6 +143,9 @@ def check_pump_switches(path, switches):
             raise RumpaError(f"{where}: {name} has models {models!r}, not a list of {', '.join(gmid.DEVICES)}")
         if not isinstance(entry.get("idles"), bool):
             raise RumpaError(f"{where}: {name} has idles {entry.get('idles')!r}, not true or false")
+        unknown = sorted(set(entry) - {"phase", "drive", "models", "idles"})
+        if unknown:
+            raise RumpaError(f"{where}: {name} has unknown entries {', '.join(unknown)}")
 
 
 def check_startup(path, startup):
@@ -155,13 +171,30 @@ def worst(values):
     return corner, values[corner]
 
 
-def nearest_edge(ratios, band):
-    """The corner whose ratio lies nearest an edge of the band, and its log distance from that edge,
-    negative outside the band."""
+def nearest_edge(lows, highs, band):
+    """The corner nearest an edge of the band, its lowest ratio against the lower edge and its ratio at
+    the drop row's storage against the upper, and its log distance from that edge, negative outside."""
     low, high = band
-    corner, closeness = worst({name: -min(math.log(ratio / low), math.log(high / ratio))
-                               for name, ratio in ratios.items()})
+    corner, closeness = worst({name: -min(math.log(lows[name] / low), math.log(high / highs[name]))
+                               for name in highs})
     return corner, -closeness
+
+
+def lowest(values):
+    """The key with the least value, and that value."""
+    if not values:
+        raise RumpaError("no point to choose from")
+    key = min(values, key=values.get)
+    return key, values[key]
+
+
+def storage_levels(storage_range, step=0.1):
+    """The storage levels of the range in steps, both ends included."""
+    first, last = storage_range
+    count = round((last - first) / step)
+    if count == 0:
+        return [first]
+    return [round(first + (last - first) * index / count, 6) for index in range(count + 1)]
 
 
 def snap(value, step=GRID):
@@ -285,10 +318,20 @@ class Sizer:
 
     # pump switches
 
-    def pump_drives(self, name):
-        """Gate drive of a slave position and of the active diode that senses its phase, V."""
+    def pump_drives(self, name, storage=None):
+        """Gate drive of a slave position and of the active diode that senses its phase, V, at the drop
+        row's storage unless another is given."""
         entry = self.targets["pump_switches"][name]
-        return entry["drive"] * self.spec.storage, SENSED[entry["phase"]][1] * self.spec.storage
+        storage = self.spec.storage if storage is None else storage
+        return entry["drive"] * storage, SENSED[entry["phase"]][1] * storage
+
+    def slave_units(self, name, model, length, pass_device, storage):
+        """On-resistance times width of a slave over its sensed switch's on-resistance, at each corner and
+        the given storage, whose share drives both gates."""
+        drive, sensed_drive = self.pump_drives(name, storage)
+        return {corner.name: self.resistance_width(corner, gate=drive, model=model, length=length)
+                / self.resistance_width(corner, pass_device["w"], sensed_drive, pass_device["model"], pass_device["l"])
+                for corner in self.spec.corners}
 
     def off_charge_share(self, name, model, length, width):
         """Off-state charge over forward charge per cycle of a slave at the ff corner, with its gate at its
@@ -311,39 +354,59 @@ class Sizer:
             self.unit_shares[key] = float(np.trapezoid(leakage, solved.time) / (solved.current * span))
         return width * self.unit_shares[key]
 
-    def pump_candidate(self, name, model, length, sensed):
-        """Width, corner ratios and spread of one model and length at a slave position. The width puts the
-        geometric middle of the ratios at the band's; the candidate fits where its spread is within the
-        band's and the snapped width leaves every ratio inside the band."""
+    def pump_candidate(self, name, model, length, pass_device):
+        """Width, ratios and spread of one model and length at a slave position. Its ratio to the sensed
+        switch must stay at or above the lower edge at every corner over the storage range, and at or
+        under the upper edge at every corner at the drop row's storage. The width puts the geometric
+        middle of the least and the greatest of those ratios at the band's; the candidate fits where
+        their spread is within the band's and the snapped width leaves both inside it."""
         switches = self.targets["pump_switches"]
-        low, high = switches["band"]
-        drive, _ = self.pump_drives(name)
-        unit = {corner.name: self.resistance_width(corner, gate=drive, model=model, length=length) / sensed[corner.name]
-                for corner in self.spec.corners}
-        spread = max(unit.values()) / min(unit.values())
-        width = math.sqrt(max(unit.values()) * min(unit.values()) / (low * high))
+        low, high = switches["band"][switches[name]["phase"]]
+        drop_units = self.slave_units(name, model, length, pass_device, self.spec.storage)
+        range_units = {(corner, storage): unit for storage in storage_levels(switches["storage_range"])
+                       for corner, unit in self.slave_units(name, model, length, pass_device, storage).items()}
+        (low_corner, low_storage), least = lowest(range_units)
+        greatest = max(drop_units.values())
+        spread = greatest / least
+        width = math.sqrt(greatest * least / (low * high))
         fingers = max(1, math.ceil(width / switches["finger_width"] - 1e-9))
         total = round(snap(width / fingers) * fingers, 3)
-        ratios = {corner: value / total for corner, value in unit.items()}
-        fits = spread <= high / low and all(low <= ratio <= high for ratio in ratios.values())
-        return {"model": model, "w": total, "l": length, "fingers": fingers, "ratios": ratios, "spread": spread,
-                "fits": fits}
+        ratios = {corner: unit / total for corner, unit in drop_units.items()}
+        lows = {corner: min(unit for (each, _), unit in range_units.items() if each == corner) / total
+                for corner in drop_units}
+        fits = spread <= high / low and least / total >= low and greatest / total <= high
+        return {"model": model, "w": total, "l": length, "fingers": fingers, "ratios": ratios, "lows": lows,
+                "lowest": {"corner": low_corner, "storage": low_storage, "ratio": least / total},
+                "spread": spread, "fits": fits}
+
+    def wake_ratios(self, name, candidate, pass_device):
+        """The slave's ratio at each wake supply and corner, with the supply and the storage held alike,
+        and the highest wake supply at which some corner falls under the lower edge."""
+        switches = self.targets["pump_switches"]
+        low, _ = switches["band"][switches[name]["phase"]]
+        ratios = {}
+        for supply in switches["wake_supplies"]:
+            units = self.slave_units(name, candidate["model"], candidate["l"], pass_device, supply)
+            ratios[supply] = {corner: unit / candidate["w"] for corner, unit in units.items()}
+        under = [supply for supply, values in ratios.items() if min(values.values()) < low]
+        return ratios, max(under) if under else None
 
     def size_slave(self, name, pass_device):
         """The smallest gate area at a slave position whose on-resistance stays within the band of its
-        sensed switch's at every corner, and, where it idles in reverse, whose off-state charge at ff
-        stays under the leakage bound; its size and its report.
+        sensed switch's, the lower edge over the storage range and the upper at the drop row's storage,
+        at every corner, and, where it idles in reverse, whose off-state charge at ff stays under the
+        leakage bound; its size and its report.
 
         The report gives the leakage share at every position, but a switch that does not idle has its
-        gate driven past its source while reverse biased, and there the share overstates its leakage."""
+        gate driven past its source while reverse biased, and there the share overstates its leakage.
+        It also gives the ratios at the wake supplies, where no size can follow the sensed switch and
+        the slave's drive would have to track it."""
         switches = self.targets["pump_switches"]
-        low, high = switches["band"]
         entry = switches[name]
+        band = switches["band"][entry["phase"]]
+        low, high = band
         drive, sensed_drive = self.pump_drives(name)
-        sensed = {corner.name: self.resistance_width(corner, pass_device["w"], sensed_drive, pass_device["model"],
-                                                     pass_device["l"])
-                  for corner in self.spec.corners}
-        candidates = [self.pump_candidate(name, model, float(length), sensed)
+        candidates = [self.pump_candidate(name, model, float(length), pass_device)
                       for model in entry["models"] for length in switches["lengths"]]
 
         # smallest gate first, down to the first under the leakage bound where the switch idles
@@ -360,15 +423,17 @@ class Sizer:
             leaks = (f"; the {len(fitting)} that fit it leak over {100 * switches['leakage_share']:g}% of the forward "
                      "charge at ff" if fitting else "")
             raise RumpaError(f"no candidate fits pump position {name}: the best spread of its on-resistance over "
-                             f"{SENSED[entry['phase']][0]}'s across the corners is {best['spread']:.2f} "
+                             f"{SENSED[entry['phase']][0]}'s across the corners and storage is {best['spread']:.2f} "
                              f"({best['model']}, L {best['l']:g} um), against the band's {high / low:.2f}{leaks}")
 
-        corner, _ = nearest_edge(chosen["ratios"], switches["band"])
+        corner, _ = nearest_edge(chosen["lows"], chosen["ratios"], band)
+        wake, tracking_below = self.wake_ratios(name, chosen, pass_device)
         size = {"model": chosen["model"], "w": chosen["w"], "l": chosen["l"], "fingers": chosen["fingers"],
                 "corner": corner}
         report = {"model": chosen["model"], "w": chosen["w"], "l": chosen["l"], "sensed": SENSED[entry["phase"]][0],
-                  "drive": drive, "sensed_drive": sensed_drive, "ratios": chosen["ratios"], "spread": chosen["spread"],
-                  "leakage_share": chosen["leakage_share"], "corner": corner}
+                  "drive": drive, "sensed_drive": sensed_drive, "ratios": chosen["ratios"], "lows": chosen["lows"],
+                  "lowest": chosen["lowest"], "spread": chosen["spread"], "leakage_share": chosen["leakage_share"],
+                  "corner": corner, "wake": wake, "tracking_below": tracking_below}
         return size, report
 
     def size_pump(self, pass_device):
