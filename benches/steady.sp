@@ -36,9 +36,10 @@ let istore = i(vstore)
 let pharvest = v(vst) * i(vstore) + v(vddc) * i(vddc)
 let pmatched = v(match) * v(match) / match_ohms
 let phase = v(clockb) / v(vddc)
+let phase_t = v(clockt) / v(vddc)
 settype notype i_d1p i_d2p i_d3p i_d4p i_d1n i_d2n i_d3n i_d4n
-settype notype vf_d1p vf_d2p vf_d3p vf_d4p vf_d1n vf_d2n vf_d3n vf_d4n istore phase pharvest pmatched
-write steady.raw i_d1p i_d2p i_d3p i_d4p i_d1n i_d2n i_d3n i_d4n vf_d1p vf_d2p vf_d3p vf_d4p vf_d1n vf_d2n vf_d3n vf_d4n istore phase pharvest pmatched
+settype notype vf_d1p vf_d2p vf_d3p vf_d4p vf_d1n vf_d2n vf_d3n vf_d4n istore phase phase_t pharvest pmatched
+write steady.raw i_d1p i_d2p i_d3p i_d4p i_d1n i_d2n i_d3n i_d4n vf_d1p vf_d2p vf_d3p vf_d4p vf_d1n vf_d2n vf_d3n vf_d4n istore phase phase_t pharvest pmatched
 rusage time
 * batch mode runs the deck's .tran once more after this block unless it quits
 quit

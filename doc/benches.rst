@@ -361,6 +361,11 @@ PDK=sky130A taskset -c 0,1 bash .ci/run``, timed with ``/usr/bin/time``.
      - 2334 s, with a pump sign-off sharing the machine's other cores
      - 3820 s user, 59 s system
      - 0
+   * - 8093f7f, the sizer's band over a storage range
+     - project's RC netlist
+     - 2115 s, with other runs sharing the machine's other cores
+     - 3911 s user, 60 s system
+     - 0
 
 At 32b8657 the pump's rows took 1260 s of the run and the cell's rows and faults 374 s, as
 ``signoff`` prints them; the rest, the virtual environment, the tables, 437 unit tests and the

@@ -296,46 +296,134 @@ inversion at these swings, and each deep n-well drifts 33 to 92 mV below ``VSS``
 Control waking
 --------------
 
-Between 0.6 and 0.8 V of ``VDDC`` the comparators wake (DR-15). The steady bench of ``doc/pump.rst``
-ran the final design with the storage and ``VDDC`` held at 0.6, 0.7 and 0.8 V
-(``signoff sim`` with ``--at vdd=0.6,0.7,0.8 --at vpeak=0.22,0.35``).
+The comparators release at 0.712 V of ``VDDC`` at tt, 1.018 V at ss_cold and 0.442 V at ff_hot
+(``doc/active_diode.rst``, Wait flag). Below its release a comparator holds its pass gate low, no
+phase rises and no slave is driven, so the ladder conducts only through the pass devices' bodies and
+the start-up devices. Two kinds of run cover the range. The steady bench holds ``VDDC`` and the
+storage at 0.6, 0.7 and 0.8 V, and the wake bench lets the ladder charge its own storage from just
+under each corner's release.
 
-.. list-table:: Worst reverse share, storage charge per cycle and irregular cycles of 80, schematic
+Held supplies
+~~~~~~~~~~~~~
+
+Where the comparators decide, the rows ``wake_reverse_charge`` (ff_hot) and
+``wake_reverse_charge_tt`` (0.8 V) hold the worst reverse share to the 5% limit at 220 mV, with the
+long pre-charge and windows of 40 cycles, since a ladder near its release settles slowly. Where they
+wait, a share would compare leakage with a forward charge near zero, so the rows ``wake_waiting``
+(ss_cold) and ``wake_waiting_tt`` (0.6 and 0.7 V) count the cycles of 80 in which either phase turns
+on, ``driven_cycles`` of ``rumpa.measure phases``, against a limit of none. The figures below come
+from ``signoff run signoff/pump.toml`` of this change on the schematic.
+
+.. list-table:: Held supplies at 220 mV, schematic
    :header-rows: 1
 
-   * - Point
+   * - Supply
      - tt
      - ss_cold
      - ff_hot
-   * - 0.6 V, 220 mV
-     - 20.0% (D3P), 0.094 nC, 80
-     - 100% (D3N), 0.0003 nC, 80
-     - 25.7% (D2P), 81.0 nC, 0
-   * - 0.6 V, 350 mV
-     - not settled
-     - not settled
-     - 22.6% (D2P), 225 nC, 0
-   * - 0.7 V, 220 mV
-     - 23.6% (D3P), 0.082 nC, 80
-     - 98.0% (D3P), 0.0005 nC, 80
-     - 19.2% (D2P), 100 nC, 0
-   * - 0.7 V, 350 mV
-     - 32.8% (D3N), 2.60 nC, 80
-     - 81.5% (D3N), 0.037 nC, 80
-     - 16.8% (D2P), 261 nC, 0
-   * - 0.8 V, 220 mV
-     - 13.0% (D4P), 80.0 nC, 0
-     - 99.2% (D3P), 0.002 nC, 80
-     - 9.47% (D2P), 111 nC, 0
-   * - 0.8 V, 350 mV
-     - 13.8% (D2P), 230 nC, 0
-     - 40.6% (D3N), 0.022 nC, 80
-     - 10.7% (D2P), 290 nC, 0
+   * - 0.6 V
+     - waits, 0 driven cycles
+     - waits, 0 driven cycles
+     - 33.7% (D2P)
+   * - 0.7 V
+     - waits, 0 driven cycles
+     - waits, 0 driven cycles
+     - 20.8% (D2P)
+   * - 0.8 V
+     - 13.7% (D4P)
+     - waits, 0 driven cycles
+     - 10.2% (D2P)
 
-Where the comparators wait, at ss_cold and at tt up to 0.7 V, the switches conduct passively and the
-ladder moves almost no charge into a storage held that high, so the share compares leakage with a
-forward charge near zero. Where they decide, D2P and D4P, the slaves of phase t, conduct backwards
-by 9.5 to 25.7%. The band of DR-12 holds each slave's resistance against its sensed switch's only at
-the storage level of the sizing, and these slaves behave as DR-12's slaves that are stronger than
-their sensed switch. No run of the ratios at these supplies was made to confirm it. The pump's
-reverse charge during wake-up stays open as ``rumpa:wake_reverse_charge``.
+The slaves of phase t, D2P and D4P, conduct backwards wherever the comparators decide at these
+supplies. Their gates swing to ``VDDC`` while their sources sit at fixed shares of the storage, so
+near the thresholds their resistance falls against D3N's faster than the band allows (DR-17). The
+sizer's report gives the supply under which each slave leaves the band's lower edge at some corner
+(``doc/sizing.rst``, Band over the storage range). No size holds the band there, and the drive that
+would track the sensed switch is not built, so both reverse rows stand on ``signoff/pending``.
+
+Wake bench
+~~~~~~~~~~
+
+``benches/wake.sp`` starts the ladder at the ideal-switch levels of a storage ``vstart`` just under
+the corner's release, with the capacitors at 10 uF as in the cold-start bench and ``VDDC`` joined to
+``VSTORE`` through a zero-volt source that senses the control's current. The source holds ``VDDC``
+under the storage for the first 40 us, since the logic starts from zero under ``uic``. The run stops
+once the storage passes 1.2 V (``wake_level``) and otherwise runs the 200-cycle window. Each corner
+has rows of its own, because its start differs.
+
+``rumpa.measure wake`` prints ``level_passed`` (1 where the storage passed the level within the
+window), ``cycles_to_level`` where it did, ``vstore_v`` at the run's end, each position's reverse
+charge over the whole run as a share of its forward charge, ``device_max_v`` and ``well_forward_mv``.
+``device_max_v`` is the greatest voltage between any two terminals of any device of the pump over
+the run, from the node voltages of every time point. The script reads the devices and their nets from
+the run's own deck and the netlist it includes, so it serves the extracted netlist as well. It fails
+on a node that the raw file lacks, a netlist it cannot read, and a run that ended early short of the
+level.
+
+.. list-table:: Wake bench, schematic, ``signoff run signoff/pump.toml`` of this change
+   :header-rows: 1
+
+   * - Corner, start
+     - Input
+     - Storage at the end
+     - Cycles to 1.2 V
+     - Worst reverse share over the run
+     - Device voltage
+     - Well forward bias
+   * - tt, 0.70 V
+     - 220 mV
+     - 0.691 V
+     - not reached
+     - 26.4% (D3P)
+     - 0.83 V
+     - 58.2 mV
+   * - tt, 0.70 V
+     - 350 mV
+     - 1.200 V
+     - 21.2
+     - 14.9% (D4P)
+     - 1.48 V
+     - 91.1 mV
+   * - ss_cold, 1.00 V
+     - 220 mV
+     - 0.991 V
+     - not reached
+     - no forward charge to speak of
+     - 1.09 V
+     - 42.0 mV
+   * - ss_cold, 1.00 V
+     - 350 mV
+     - 0.991 V
+     - not reached
+     - no forward charge to speak of
+     - 1.25 V
+     - 77.7 mV
+   * - ff_hot, 0.43 V
+     - 220 mV
+     - 1.200 V
+     - 64.7
+     - 25.0% (D4P)
+     - 1.33 V
+     - 36.7 mV
+   * - ff_hot, 0.43 V
+     - 350 mV
+     - 1.200 V
+     - 14.7
+     - 18.0% (D4P)
+     - 1.39 V
+     - 43.7 mV
+
+At ss_cold at both inputs and at tt at 220 mV the pump stalls under its release: the storage falls
+by about 10 mV over the window instead of rising the last 12 to 18 mV to the release. This is the
+stall of which the reference design warns, and the same weak passive conduction that leaves cold
+start at ss_cold out of reach (DR-19). The rows ``wake_tt`` and ``wake_ss_cold`` stand on
+``signoff/pending`` with these figures. The reverse shares over a stalled run compare leakage with
+almost no forward charge and mean nothing there.
+
+At the default ``reltol`` of 1e-3 the run at ff_hot and 350 mV read 4.01 V across a device: the node
+between the comparator's hysteresis load and its release device in D4N swung to -2.86 V for about
+0.1 us at the instant D4N's gate fell, 13.8 cycles into the run. The same run at a ``reltol`` of
+1e-4, and again with ``vntol`` at 1e-7 as well, read 1.39 V with the same cycles to 1.2 V (14.72)
+and worst reverse share (17.95%), so the spike was the integration's and the bench runs at 1e-4
+(``signoff sim signoff/pump.toml wake --schematic --samples 0 --corner ff_hot --at vstart=0.43
+--at vpeak=0.35`` on copies of the deck with each option). The table gives the figures at 1e-4.

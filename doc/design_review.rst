@@ -250,8 +250,7 @@ rows it was signed off on.
        ``test_wait_input_that_falls_on_leakage_is_refused`` and
        ``test_release_point_against_ngspice``.
        In the pump the slaves of phase t conduct backwards at 0.6 to 0.8 V with the comparators
-       awake, up to 25.7%, which stands as ``rumpa:wake_reverse_charge`` (``doc/cold_start.rst``,
-       Control waking).
+       awake (DR-17).
    * - DR-16
      - At 220 mV and 1.6 to 1.7 V storage the forward voltage left to the sensed switch shrinks to
        its turn-on threshold, cycles pass without a turn-on, and the reverse share read at the anode
@@ -263,6 +262,74 @@ rows it was signed off on.
        ``comparator_swapped_ceiling`` fault;
        ``tests/test_measure.py::test_ceiling_counts_cycles_with_the_gate_on_in_reverse``,
        ``test_ceiling_gate_just_past_zero_reverse_bias`` and ``test_ceiling_failures``.
+
+Pump findings away from the sign-off points
+-------------------------------------------
+
+Runs of the pump schematic at held supplies, storage levels and inputs outside its first rows, and
+a review of the plan's changes for the band and cold start.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-17
+     - With ``VDDC`` and the storage held at 0.6 to 0.8 V, where the comparators decide, the slaves
+       of phase t conduct backwards by up to 25.7% (D2P, ff_hot, 0.6 V, 220 mV), since the band
+       holds each slave against its sensed switch only at the sizing storage.
+     - high
+     - The sizer checks the band at every corner over the storage range and reports each slave's
+       ratio at the wake supplies. Where no size holds it, the slave's drive must track its sensed
+       switch through a replica, which is not built.
+     - The project rows ``wake_reverse_charge`` (ff_hot, 0.6, 0.7 and 0.8 V) and
+       ``wake_reverse_charge_tt`` (0.8 V), and ``wake_waiting`` and ``wake_waiting_tt`` where the
+       comparators wait, all on ``signoff/pending`` while unmet;
+       ``tests/test_sizing_pump.py::test_wake_tracking_below_the_highest_supply_under_the_lower_edge``.
+   * - DR-18
+     - D1P conducts backwards while phase b is still on, 5.27 to 5.88% at 1.5 V storage and up to
+       6.81% at 1.65 V, and the locked reverse row held only 1.2 V.
+     - high
+     - Locked rows at 1.5 and 1.65 V storage, and the band held over the storage range by the sizer.
+       Holding it to 1.7 V by size alone met both rows on the schematic at twice the pump's sign-off
+       time (``doc/sizing.rst``, Band over the storage range), so the sizes stay and the rows wait for
+       the tracking drive.
+     - ``pump:spec:reverse_charge_1v5`` and ``reverse_charge_1v65`` with their ``/schematic`` items
+       on ``signoff/pending``;
+       ``tests/test_sizing_pump.py::test_lower_edge_just_past_the_ratio_at_either_end_of_the_range``
+       and ``test_least_ratio_over_corners_and_storage_in_either_order``.
+   * - DR-21
+     - No fixed level of ``VDDC`` can enable the slaves: the band fails above 0.8 V at tt and ff_hot
+       while the comparators' release spreads from 0.44 to 1.02 V.
+     - high
+     - No supply-level enable in the design. The sizer reports the supply below which each slave
+       leaves the band's lower edge (``tracking_below``), which the tracking drive must cover.
+     - ``tests/test_sizing_pump.py::test_wake_tracking_below_the_highest_supply_under_the_lower_edge``;
+       the wake rows of DR-17.
+   * - DR-22
+     - At 400 mV the clamp holds the storage at its knee, about 1.7 V, where D1P's share grows
+       further, and no row visited that point.
+     - high
+     - The locked row at 1.65 V and 400 mV, and the clamp bench printing every position's reverse
+       share at the knee.
+     - ``pump:spec:reverse_charge_1v65``; the clamp bench stands on ``signoff/pending`` as
+       ``pump:spec:storage_clamp`` until the clamp is built.
+   * - DR-23
+     - An out-of-reach record covers the whole cold-start row, and a run that stops at 0.5 V takes
+       no CI run through the comparators' release to 1.2 V, where the reference design warns of a
+       stall.
+     - high
+     - A project cold-start row at tt and ff_hot, and a wake bench from just under each corner's
+       release to 1.2 V that prints progress, device voltage, well bias and every position's
+       reverse share.
+     - ``pump:spec:cold_start_met_corners``; the wake bench ``benches/wake.sp`` with the rows
+       ``wake_tt``, ``wake_ss_cold``, ``wake_ff_hot`` and their device-voltage and well-bias rows;
+       ``tests/test_wake.py``. The pump stalls under the release at ss_cold and at tt and 220 mV,
+       which stands on ``signoff/pending`` (``doc/cold_start.rst``, Wake bench).
 
 Cold start and budget findings
 ------------------------------

@@ -304,7 +304,8 @@ quarters of a smaller one, and fall to 0.36 of D3N's resistance at 0.8 V and to 
 half-drive slaves grow far weaker than their sensed switch instead. ``tracking_below`` gives the
 highest wake supply at which a slave leaves its band: 1.0 V for D2P, 0.8 V for D4P and 0.6 V for
 D3P. Such a slave's drive would have to track its sensed switch through a replica, which is not
-built; the reverse charge while the control wakes stands as ``rumpa:wake_reverse_charge``.
+built. The pump's rows ``wake_reverse_charge`` and ``wake_reverse_charge_tt`` hold the reverse charge
+while the control wakes and stand on ``signoff/pending`` (``doc/cold_start.rst``, Held supplies).
 
 Start-up devices
 ----------------

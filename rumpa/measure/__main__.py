@@ -5,12 +5,18 @@ from pathlib import Path
 
 from rumpa.errors import RumpaError, command
 from rumpa.measure.bench import read_log
-from rumpa.measure.figures import ceiling, coldstart, conduction, power, read_coldstart_log, steady
+from rumpa.measure.figures import (
+    ceiling, coldstart, conduction, phases, power, read_coldstart_log, steady, wake,
+)
 
-BENCHES = {"ceiling": ceiling, "coldstart": coldstart, "conduction": conduction, "power": power, "steady": steady}
+BENCHES = {
+    "ceiling": ceiling, "coldstart": coldstart, "conduction": conduction, "phases": phases, "power": power,
+    "steady": steady, "wake": wake,
+}
 
-# the cold-start run has no settle and windows, and its deck prints its window, level and capacitance scale
-LOGS = {"coldstart": read_coldstart_log}
+# the cold-start and wake runs have no settle and windows, and their decks print their window, level and
+# capacitance scale
+LOGS = {"coldstart": read_coldstart_log, "wake": read_coldstart_log}
 
 
 @command

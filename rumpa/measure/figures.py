@@ -5,6 +5,7 @@ import numpy as np
 
 from rumpa.errors import RumpaError
 from rumpa.measure.bench import END_TOLERANCE, read_lines, span
+from rumpa.measure.devices import device_terminals, greatest_voltage, netlist_files
 from rumpa.measure.raw import read
 from rumpa.measure.waveform import cut, forward, integral, mean
 
@@ -79,11 +80,26 @@ def switching(path, waves, bench):
     figures["window_agreement_pct"] = spread
     if "phase" in waves:
         figures["irregular_cycles"] = irregular_cycles(waves["time"], waves["phase"], start, end, bench.period)
+    if "phase_t" in waves:
+        phases = (waves["phase"], waves["phase_t"])
+        figures["driven_cycles"] = driven_cycles(waves["time"], phases, start, end, bench.period)
     return figures
 
 
 def irregular_cycles(time, phase, start, end, period):
     """Cycles in which the phase signal (a share of its supply) does not turn on exactly once."""
+    counts = turn_on_counts(time, phase, start, end, period)
+    return int(np.count_nonzero(counts != 1))
+
+
+def driven_cycles(time, phases, start, end, period):
+    """Cycles in which any of the phase signals turns on, which drives that phase's slaves."""
+    counts = sum(turn_on_counts(time, phase, start, end, period) for phase in phases)
+    return int(np.count_nonzero(counts))
+
+
+def turn_on_counts(time, phase, start, end, period):
+    """Turn-ons of a phase signal in each whole cycle between start and end."""
     turn_ons = []
     level = phase[0] > HIGH
     for moment, value in zip(time, phase):
@@ -94,8 +110,7 @@ def irregular_cycles(time, phase, start, end, period):
             turn_ons.append(moment)
 
     cycles = int(round((end - start) / period))
-    counts = np.histogram(turn_ons, bins=cycles, range=(start, start + cycles * period))[0]
-    return int(np.count_nonzero(counts != 1))
+    return np.histogram(turn_ons, bins=cycles, range=(start, start + cycles * period))[0]
 
 
 def steady(directory, bench):
@@ -118,6 +133,19 @@ def steady(directory, bench):
     figures["efficiency_pct"] = efficiencies[2]
     figures["window_agreement_pct"] = max(figures["window_agreement_pct"], spread)
     return figures
+
+
+def phases(directory, bench):
+    """Cycles in which a phase turns on and cycles without exactly one phase-b turn-on, over both windows
+    of the steady bench's run; counts need no steady state, so the run's agreement is not judged."""
+    path = directory / "steady.raw"
+    waves = read(path, ["phase", "phase_t"])
+    start, _, end = span(path, waves["time"], bench)
+    time = waves["time"]
+    return {
+        "driven_cycles": driven_cycles(time, (waves["phase"], waves["phase_t"]), start, end, bench.period),
+        "irregular_cycles": irregular_cycles(time, waves["phase"], start, end, bench.period),
+    }
 
 
 def coldstart(directory, bench):
@@ -149,6 +177,50 @@ def coldstart(directory, bench):
         wells[f"well_forward_mv_{name}"] = 1000 * float(np.max(waves[anode] - waves[cathode]))
     wells["well_forward_mv"] = max(wells.values())
     return figures | wells
+
+
+def wake(directory, bench):
+    """Whether the storage passed the level within the window, the cycles it took where it did, the
+    greatest voltage across any device and the greatest well forward bias over the run, and each
+    position's reverse charge over the run as a share of its forward charge."""
+    path = directory / "wake.raw"
+    names = [node for _, *sides in JUNCTIONS for node in sides if node != VSS]
+    waves = read(path, list(dict.fromkeys(names + ["vst"])))
+    waves[VSS] = np.zeros_like(waves["time"])
+    time, storage = waves["time"], waves["vst"]
+
+    # level and cycles, within the window
+    end = bench.cycles * bench.period
+    reached = np.flatnonzero(storage >= bench.level)
+    passed = crossing(time, storage, reached[0], bench.level) if len(reached) else None
+    if passed is not None and passed > end:
+        passed = None
+    if passed is None and time[-1] < end * (1 - END_TOLERANCE):
+        raise RumpaError(
+            f"{path}: the run ends at {time[-1]:.6g} s, before the window ends at {end:.6g} s "
+            f"({bench.cycles:g} cycles of {bench.period:g} s), with the storage short of {bench.level:g} V"
+        )
+    figures = {"level_passed": int(passed is not None), "vstore_v": float(storage[-1])}
+    if passed is not None:
+        figures["cycles_to_level"] = passed / bench.period
+
+    # each position over the whole run, then the worst
+    reverses = {}
+    for name in devices(path, waves):
+        charge, _ = forward(time, waves[f"i_{name}"], waves[f"vf_{name}"])
+        if charge <= 0:
+            raise RumpaError(f"{path}: device {name} carries no forward charge over the run")
+        reverse, _ = forward(time, -waves[f"i_{name}"], waves[f"vf_{name}"])
+        reverses[f"reverse_pct_{name}"] = 100 * reverse / charge
+    figures |= reverses
+    figures["reverse_pct"] = max(reverses.values())
+
+    # devices and wells
+    terminals = device_terminals(netlist_files(directory), "xdut")
+    figures["device_max_v"], _ = greatest_voltage(terminals, waves, path)
+    wells = {f"well_forward_mv_{name}": 1000 * float(np.max(waves[p] - waves[n])) for name, p, n in JUNCTIONS}
+    figures["well_forward_mv"] = max(wells.values())
+    return figures
 
 
 def crossing(time, wave, index, level):
