@@ -3,7 +3,7 @@ export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
 BLOCKS := active_diode pump
 
-.PHONY: all venv tables sizes design netlists layouts lef extract views margins check-prediction check-layout-rules check-antennas signoff test unit clean
+.PHONY: all venv tables sizes design netlists layouts lef extract views margins check-prediction check-prediction-cell check-prediction-pump check-layout-rules check-antennas signoff test unit clean
 
 all: signoff
 
@@ -33,8 +33,13 @@ design: tables
 	$(PYTHON) -m rumpa.sizing --out design/sizes.toml
 	$(PYTHON) -m rumpa.cli netlist --sizes design/sizes.toml --out cells
 
-check-prediction: tables
-	$(PYTHON) -m rumpa.sizing.check
+check-prediction: check-prediction-cell check-prediction-pump
+
+check-prediction-cell: tables
+	$(PYTHON) -m rumpa.sizing.check --block cell
+
+check-prediction-pump: tables
+	$(PYTHON) -m rumpa.sizing.check --block pump
 
 check-layout-rules: layouts
 	$(PYTHON) -m rumpa.checks.layout_rules build/gds/active_diode.gds build/gds/switch_p.gds

@@ -269,6 +269,61 @@ their power to V_peak^2 / (8 R_s), 61.25 uW at 350 mV.
      - 59.5
      - 35 or more, 50 as a stretch
 
+Prediction and planted faults
+-----------------------------
+
+``make check-prediction-pump`` (``python -m rumpa.sizing.check --block pump``) predicts the drop of
+every position at the drop row's point and tt, each position's on-resistance at its own gate drive
+from the tables times the ladder's current moment, with equation (1) fed the mean of the eight drops.
+It predicts the active power as the two comparators' bias power and the gate charge of all eight pass
+devices at 100 Hz. It runs the steady and power benches at the same point and holds the worst
+predicted drop and the power each within a factor of 1.4 of ngspice's. The run of this change gave
+the figures below.
+
+.. list-table:: Prediction at 220 mV, 1.2 V storage and tt, ``make check-prediction-pump``
+   :header-rows: 1
+
+   * - Figure
+     - Predicted
+     - ngspice
+     - Factor
+   * - worst drop (D3N in both)
+     - 32.78 mV
+     - 27.62 mV
+     - 1.187
+   * - active power
+     - 0.1661 uW
+     - 0.1732 uW
+     - 1.043
+
+Each fault is a patch under ``tests/faults/`` that the sign-off applies to a copy of the project,
+aimed at a one-point project row where it fails at every point, so that it runs one simulation
+(DR-24).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Must fail
+   * - ``stage_sign``
+     - flips the sign of the drop in equation (1)
+     - ``make check-prediction-pump``, which prints ``prediction check failed`` (predicted worst drop
+       99.59 mV against 27.62 mV, a factor of 3.61)
+   * - ``slave_shrunk``
+     - shrinks the D1N slave tenfold on its way out of the sizer
+     - ``spec:forward_drop_tt``, the drop row at tt (D1N's drop 126 mV in ``signoff sim`` of a patched copy)
+   * - ``comparator_swapped``
+     - swaps the comparators' inputs in the active-diode template, in both cells of the pump
+     - ``spec:reverse_charge_tt_400mv``, the reverse row at tt and 400 mV, where the storage gives
+       charge back
+
+Under ``slave_shrunk`` the ladder settles too slowly for the short form: its two windows disagreed by
+0.95% against the 0.383% allowed, so the run gave no value and a fault check counts no failure from
+it. ``forward_drop_tt`` therefore has a pre-charge of 120 cycles at a third of the capacitance and a
+settle of 20 cycles. The power half of the prediction does not move under ``stage_sign``, since the
+storage is held, which stands on ``signoff/pending`` as ``rumpa:prediction_power``.
+
 Phase-end chatter
 -----------------
 

@@ -8,23 +8,32 @@ from rumpa import spice
 from rumpa.errors import RumpaError, command
 from rumpa.gmid.sweep import model_library
 from rumpa.measure.bench import read_log
-from rumpa.measure.figures import conduction, power
+from rumpa.measure.figures import conduction, power, steady
 from rumpa.sizing import Sizer, design_options, read_spec, read_targets
-from rumpa.sizing.predict import predict
+from rumpa.sizing.predict import predict, predict_pump
 
 FACTOR = 1.4
 ROOT = Path(__file__).resolve().parents[2]
 
 
+# each bench with the cells it instances and the measurement of its run
+BENCHES = {
+    "conduction": (("switch_n", "active_diode"), conduction),
+    "power": (("switch_n", "active_diode"), power),
+    "steady": (("switch_n", "switch_p", "active_diode", "pump"), steady),
+    "pump_power": (("switch_n", "switch_p", "active_diode", "pump"), power),
+}
+
+
 def simulate(bench, folder, spec, cells):
-    """Run one of the cell's benches at tt and the drop row's point on the committed schematics."""
+    """Run one of the benches at tt and the drop row's point on the committed schematics."""
     typical = next(corner for corner in spec.corners if corner.table == "tt")
+    names, measure = BENCHES[bench]
     lines = [f"* {bench} bench for the prediction check", f".lib {model_library('sky130A')} tt", f".temp {typical.temp}",
              f".param vdd={spec.storage} vpeak={spec.vpeak}"]
-    lines += [f".include {Path(cells) / name}.spice" for name in ("switch_n", "active_diode")]
+    lines += [f".include {Path(cells) / name}.spice" for name in names]
     lines += [f".include {ROOT / 'benches' / bench}.sp", ".end", ""]
     spice.run(folder, "run", "\n".join(lines), minutes=30, init=[f"setcs sourcepath = ( $sourcepath '{ROOT}' )"])
-    measure = {"conduction": conduction, "power": power}[bench]
     return measure(folder, read_log(folder / "run.log"))
 
 
@@ -47,6 +56,7 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python -m rumpa.sizing.check",
                                      description="Compare the sizer's predictions with ngspice on the schematic.")
     design_options(parser)
+    parser.add_argument("--block", choices=("cell", "pump"), default="cell")
     parser.add_argument("--sizes", default="design/sizes.toml")
     parser.add_argument("--cells", default="cells")
     parser.add_argument("--work", default="build/prediction")
@@ -55,20 +65,30 @@ def main(arguments=None):
     spec = read_spec(options.spec)
     targets = read_targets(options.targets)
     sizes = sizes_module.load(options.sizes)
+    estimate = predict if options.block == "cell" else predict_pump
     with tempfile.TemporaryDirectory() as work:
-        predicted = predict(Sizer(spec, targets, options.tables, work), sizes)
+        predicted = estimate(Sizer(spec, targets, options.tables, work), sizes)
 
-    work = Path(options.work).resolve()
+    # the cell's benches, or the pump's
+    work = Path(options.work).resolve() / options.block
     cells = Path(options.cells).resolve()
+    drop_bench, power_bench = ("conduction", "power") if options.block == "cell" else ("steady", "pump_power")
     with ThreadPoolExecutor(max_workers=2) as pool:
-        drop_run = pool.submit(simulate, "conduction", work / "conduction", spec, cells)
-        power_run = pool.submit(simulate, "power", work / "power", spec, cells)
-        simulated_drop = figure(drop_run.result(), "drop_mv", "conduction")
-        simulated_power = figure(power_run.result(), "active_uw", "power")
+        drop_run = pool.submit(simulate, drop_bench, work / drop_bench, spec, cells)
+        power_run = pool.submit(simulate, power_bench, work / power_bench, spec, cells)
+        drops = drop_run.result()
+        simulated_power = figure(power_run.result(), "active_uw", power_bench)
 
-    print(f"operating point: {spec.vpeak} V peak, {spec.storage} V storage, tt; {predicted.stages} stages, "
-          f"output resistance {predicted.output_resistance / 1000:.2f} kohm, current {predicted.current * 1e6:.3f} uA")
-    passed = compare("forward drop", 1000 * predicted.drop, simulated_drop, "mV")
+    if options.block == "cell":
+        print(f"operating point: {spec.vpeak} V peak, {spec.storage} V storage, tt; {predicted.stages} stages, "
+              f"output resistance {predicted.output_resistance / 1000:.2f} kohm, current {predicted.current * 1e6:.3f} uA")
+        passed = compare("forward drop", 1000 * predicted.drop, figure(drops, "drop_mv", drop_bench), "mV")
+    else:
+        simulated = {name: figure(drops, f"drop_mv_{name}", drop_bench) for name in predicted.drops}
+        worst = max(simulated, key=simulated.get)
+        print(f"operating point: {spec.vpeak} V peak, {spec.storage} V storage, tt; pump current "
+              f"{predicted.current * 1e6:.3f} uA; worst position predicted {predicted.worst}, ngspice {worst}")
+        passed = compare("worst forward drop", 1000 * predicted.drops[predicted.worst], simulated[worst], "mV")
     passed &= compare("active power", 1e6 * predicted.power, simulated_power, "uW")
     if not passed:
         print("prediction check failed")

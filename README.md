@@ -27,7 +27,7 @@ matplotlib as well (`.venv/bin/pip install matplotlib`, then `python -m rumpa.gm
 | `make sizes` | sizes the active diode from the specification, `design/targets.toml` and the tables into `build/sizes.toml` |
 | `make netlists` | writes the schematics from those sizes to `build/cells/`; the sign-off `rebuilt` check holds `design/sizes.toml` and `cells/` to them |
 | `make design` | rewrites the committed `design/sizes.toml` and `cells/` after a change of targets, tables or templates |
-| `make check-prediction` | compares the sizer's predicted drop and power with ngspice on the committed schematic |
+| `make check-prediction` | compares the sizer's predicted drop and power with ngspice on the committed schematics, the cell's at its drop row (`check-prediction-cell`) and the pump's worst position and power at the same point (`check-prediction-pump`) |
 | `make layouts` | draws the layouts into `build/gds/` |
 | `make check-layout-rules` | runs the project's layout rule script on the drawn cells |
 | `make check-antennas` | runs the kit's antenna rules with Magic on the drawn cells |
