@@ -110,6 +110,20 @@ def test_gate_just_under_the_met1_limit_passes(tmp_path, capsys):
     assert lines[-1] == "antenna rules: PASS"
 
 
+@pytest.mark.parametrize("failing_first", [True, False])
+def test_one_failing_gds_fails_the_run_in_either_place(cells, tmp_path, capsys, failing_first):
+    failing = write(gate_on_wire(200), "antenna_gate", tmp_path)
+    clean = cells / "switch_n.gds"
+    paths = [failing, clean] if failing_first else [clean, failing]
+
+    status, lines, _ = run(paths, capsys)
+
+    assert status == 1
+    assert lines[-1] == "antenna rules: FAIL"
+    assert f"{failing}: cell antenna_gate, antenna violations: 1" in lines
+    assert f"{clean}: cell switch_n, antenna violations: 0" in lines
+
+
 @pytest.mark.parametrize("label, net", [(None, "antenna_gate_0/G"), ("IN", "IN")])
 def test_violation_in_a_mirrored_instance_is_named_by_its_net(tmp_path, capsys, label, net):
     parent = Figure()
@@ -156,6 +170,29 @@ def test_report_line_that_the_parser_does_not_know_cannot_be_judged(cells, monke
     status, lines, error = run([cells / "switch_n.gds"], capsys)
     assert (status, lines) == (2, [])
     assert "does not know" in error
+
+
+def without_line(text, marker):
+    lines = text.splitlines(keepends=True)
+    assert sum(line.strip() == marker for line in lines) == 1
+    return "".join(line for line in lines if line.strip() != marker)
+
+
+def cut_after(text, marker):
+    return text[:text.index(marker) + len(marker)] + "\n"
+
+
+@pytest.mark.parametrize("spoil", [
+    lambda stdout, stderr: (stdout, without_line(stderr, antenna.ENDS)),
+    lambda stdout, stderr: (stdout, cut_after(stderr, antenna.STARTS)),
+    lambda stdout, stderr: (without_line(stdout, antenna.FINISHED), stderr),
+], ids=["report-without-end", "report-cut-after-start", "progress-without-end"])
+def test_report_without_its_end_marker_cannot_be_judged(spoil):
+    stdout, stderr = spoil(*recorded())
+    assert antenna.UNITS.search(stdout)
+
+    with pytest.raises(RumpaError, match="did not finish the antenna check"):
+        parse("antenna_gate.gds", stdout, stderr)
 
 
 @pytest.mark.parametrize("body, message", [

@@ -188,6 +188,29 @@ def test_storage_charge_agreement_limit(capsys, tmp_path, window, limit, share, 
         assert "storage charge per cycle" in err
 
 
+@pytest.mark.parametrize("storage_share, power_share, passes", [(0.9, 0.3, True), (0.3, 0.9, True),
+                                                                (1.01, 0.3, False)])
+def test_power_agreement_is_the_greater_of_storage_and_power(capsys, tmp_path, storage_share, power_share, passes):
+    window, limit = AGREEMENT_LIMITS[0]
+    time = grid(SETTLE + 2 * window)
+    write_log(tmp_path, window=window)
+    write_raw(tmp_path / "power_active.raw", {"time": time, "istore": ramp(time, storage_share * limit, window=window),
+                                              "pvddc": 1e-6 + 0 * time})
+    write_raw(tmp_path / "power_quiet.raw", {"time": time, "istore": 0 * time,
+                                             "pvddc": ramp(time, power_share * limit, window=window)})
+
+    code, out, err = measure(capsys, "power", tmp_path)
+
+    if passes:
+        assert code == 0, err
+        spread = max(storage_share, power_share) * limit
+        assert figures(out)["window_agreement_pct"] == pytest.approx(spread, rel=1e-5)
+    else:
+        assert code == 2
+        assert out == ""
+        assert "storage charge per cycle" in err
+
+
 @pytest.mark.parametrize("window, limit", AGREEMENT_LIMITS)
 @pytest.mark.parametrize("share, passes", [(0.99, True), (1.01, False)])
 def test_quiescent_power_agreement_limit(capsys, tmp_path, window, limit, share, passes):
@@ -209,19 +232,24 @@ def test_quiescent_power_agreement_limit(capsys, tmp_path, window, limit, share,
         assert "mean input power" in err
 
 
-@pytest.mark.parametrize("names", [("a", "b"), ("b", "a")])
-def test_worst_device_is_the_greater(capsys, tmp_path, names):
-    steep, leaky = names
-    write_conduction(tmp_path, {steep: (50, 0.01), leaky: (30, 0.04)})
+@pytest.mark.parametrize("order", [("steep", "leaky"), ("leaky", "steep")])
+def test_worst_device_is_the_greater_in_either_place(capsys, tmp_path, order):
+    # the steep device has the greater drop and the leaky one the greater reverse share, and each is
+    # written last in one of the raw files
+    devices = {"steep": (50, 0.01), "leaky": (30, 0.04)}
+    write_conduction(tmp_path, {name: devices[name] for name in order})
 
     code, out, err = measure(capsys, "conduction", tmp_path)
 
     assert code == 0, err
     values = figures(out)
-    assert values["drop_mv"] == pytest.approx(drop_by_hand(50), rel=1e-3)
+
+    # R times pi / 4 of the 1 mA peak
+    assert values["drop_mv_steep"] == pytest.approx(39.27, abs=0.01)
+    assert values["drop_mv_leaky"] == pytest.approx(23.56, abs=0.01)
+    assert values["drop_mv"] == values["drop_mv_steep"]
     assert values["reverse_pct"] == pytest.approx(4, rel=1e-3)
-    assert values["drop_mv"] == values[f"drop_mv_{steep}"]
-    assert values["reverse_pct"] == values[f"reverse_pct_{leaky}"]
+    assert values["reverse_pct"] == values["reverse_pct_leaky"]
 
 
 # 48.98% of a 350 mV peak's matched power, 0.35**2 / (8 * 250) = 61.25 uW; each wave's ripple averages
@@ -292,14 +320,38 @@ def test_efficiency_of_unequal_windows_fails(capsys, tmp_path):
     assert "efficiency of window 1 (48.9" in err and "window 2 (65.3" in err
 
 
-def test_steady_with_a_dead_matched_load_fails(capsys, tmp_path):
-    extra = {"pharvest": HARVEST["pharvest"], "pmatched": lambda time: 0 * time}
+def test_efficiency_over_both_windows_against_hand_calculation(capsys, tmp_path):
+    window, limit = AGREEMENT_LIMITS[1]
+    spread = 0.9 * limit
+    time = grid(SETTLE + 2 * window)
+    extra = {"pharvest": lambda time: 30e-6 * ramp(time, spread, window=window) / AMPLITUDE,
+             "pmatched": HARVEST["pmatched"]}
+    write_conduction(tmp_path, {"d4n": (15, 0.0)}, time=time, raw="steady.raw", extra=extra)
+    write_log(tmp_path, window=window)
+
+    code, out, err = measure(capsys, "steady", tmp_path)
+
+    assert code == 0, err
+    values = figures(out)
+    assert values["window_agreement_pct"] == pytest.approx(spread, rel=1e-5)
+
+    # the harvest rises in a straight line, so its mean over both windows is its value where window 2
+    # begins; window 2's mean alone stands about half the spread higher
+    harvest = 30e-6 * ramp(np.array((SETTLE + window) * PERIOD), spread, window=window) / AMPLITUDE
+    assert values["efficiency_pct"] == pytest.approx(100 * harvest / 61.25e-6, rel=1e-4)
+
+
+@pytest.mark.parametrize("harvest, matched", [(30e-6, 0.0), (30e-6, -1e-12), (-30e-6, -61.25e-6)],
+                         ids=["dead", "just-below-zero", "both-negative"])
+def test_steady_without_a_positive_matched_load_fails(capsys, tmp_path, harvest, matched):
+    extra = {"pharvest": lambda time: harvest + 0 * time, "pmatched": lambda time: matched + 0 * time}
     write_conduction(tmp_path, {"d4n": (15, 0.0)}, raw="steady.raw", extra=extra)
 
     code, out, err = measure(capsys, "steady", tmp_path)
 
     assert code == 2
-    assert "the matched load takes 0 W" in err
+    assert out == ""
+    assert f"the matched load takes {matched:.6g} W" in err
 
 
 def test_matched_load_against_peak_squared_over_eight_source_resistances(tmp_path):

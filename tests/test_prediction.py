@@ -3,11 +3,13 @@ import re
 import tomllib
 from pathlib import Path
 
+import numpy as np
 import pytest
+from scipy.optimize import brentq
 
 from rumpa import sizes as sizes_module
 from rumpa.gmid.lookup import load as load_table
-from rumpa.sizing import Sizer, check, read_spec, read_targets
+from rumpa.sizing import Sizer, check, read_spec, read_targets, resistor_ohms
 from rumpa.sizing.check import compare, main, simulate
 from rumpa.sizing.predict import Prediction, predict
 
@@ -24,10 +26,14 @@ SIMULATED = {"conduction": {"drop_mv": DROP_MV}, "power": {"active_uw": POWER_UW
 
 
 @pytest.fixture(scope="module")
-def predicted(tmp_path_factory):
+def sizer(tmp_path_factory):
     if not (TABLES / "done").is_file():
         pytest.fail("build/tables is missing; the prediction tests run after make tables")
-    sizer = Sizer(read_spec(SPEC), read_targets(TARGETS), TABLES, tmp_path_factory.mktemp("predict"))
+    return Sizer(read_spec(SPEC), read_targets(TARGETS), TABLES, tmp_path_factory.mktemp("predict"))
+
+
+@pytest.fixture(scope="module")
+def predicted(sizer):
     return predict(sizer, sizes_module.load(SIZES))
 
 
@@ -189,3 +195,34 @@ def test_gate_charge_against_hand_calculation(predicted):
     # approx's default absolute tolerance of 1e-12 would pass any figure of femtocoulombs or picowatts
     assert predicted.gate_charge == pytest.approx(capacitance * 1.2, rel=1e-9, abs=0)
     assert predicted.power - predicted.bias_power == pytest.approx(capacitance * 1.2**2 * 100, rel=1e-6, abs=0)
+
+
+def test_bias_power_against_hand_calculation(sizer, predicted):
+    sizes = tomllib.loads(SIZES.read_text())
+    comparator, pass_device = sizes["comparator"], sizes["switch_n"]["pass"]
+    load, diode, resistor = comparator["bias_load"], comparator["bias_input"], comparator["bias"]
+    load_curves = load_table(TABLES, load["model"], "tt")
+    diode_curves = load_table(TABLES, diode["model"], "tt")
+    resistance = resistor_ohms(resistor["l"], resistor["w"])
+
+    # bias branch at 1.2 V, both diodes at 0.45 V across
+    def excess(current):
+        return (1.2 - load_curves.vgs_at(current / load["w"], load["l"], 0.45)
+                - diode_curves.vgs_at(current / diode["w"], diode["l"], 0.45) - current * resistance)
+
+    # the sizer stops its own search within 1e-4 of the current's log
+    bias = brentq(excess, 10e-9, 45e-9, rtol=1e-9)
+    assert predicted.bias == pytest.approx(bias, rel=2e-4)
+
+    # share of the cycle in which D4N of the ladder conducts over 1% of its peak, with every switch at
+    # the pass device's on-resistance at tt, 1.2 V on its gate and 50 mV across
+    density = load_table(TABLES, pass_device["model"], "tt").at("id_w", pass_device["l"], 1.2, 0.05)
+    ladder = sizer.solve(0.05 / density / pass_device["w"])
+    forward = -ladder.waves["x2n"]
+    conducting = (forward > 0.01 * forward.max()).astype(float)
+    duty = np.trapezoid(conducting, ladder.time) / (ladder.time[-1] - ladder.time[0])
+    assert 0.1 < duty < 0.5
+
+    # the bias branch, the anode branch and the wait load always, and the mirror while D4N conducts
+    wait = comparator["wait_load"]["w"] / load["w"]
+    assert predicted.bias_power == pytest.approx(1.2 * bias * (2 + wait + duty), rel=2e-4, abs=0)

@@ -7,6 +7,7 @@ import pandas
 import pytest
 
 from rumpa.errors import RumpaError
+from rumpa.sizes import GRID
 from rumpa.sizing import PUMP_POSITIONS, Sizer, lowest, nearest_edge, read_spec, read_targets, storage_levels
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -134,6 +135,39 @@ def test_band_edges_just_past_the_chosen_ratios(sized, name):
                       (least / (1 + HAIR), greatest / (1 + HAIR) ** 2)):
         with pytest.raises(RumpaError, match=f"pump position {name}: the best spread"):
             edited(sizer, banded(restrict, phase, low, high)).size_slave(name, pass_device)
+
+
+@pytest.mark.parametrize("short, fits", [(0.0, True), (0.8, False)])
+def test_band_that_the_spread_fits_but_the_snapped_width_leaves(sized, short, fits):
+    sizer, sizes = sized
+    name = "d2n"
+    chosen = sizes["pump"][name]
+    report = sizer.report["pump"][name]
+    pass_device = sizes["switch_n"]["pass"]
+    keys = ("model", "w", "l", "fingers")
+    least = report["lowest"]["ratio"] * chosen["w"]
+    greatest = max(report["ratios"].values()) * chosen["w"]
+
+    # A band 1e-4 wider than the spread, placed so that the unsnapped width falls `short` grid steps a
+    # finger under the chosen one. Snapping brings it back up to the chosen width, which at 0.8 steps
+    # leaves the least ratio under the lower edge, 0.90049 against 0.90131 with the committed targets.
+    width = chosen["w"] - short * GRID * chosen["fingers"]
+    margin = math.sqrt(1 + 1e-4)
+    low, high = least / width / margin, greatest / width * margin
+    phase = sizer.targets["pump_switches"][name]["phase"]
+    other = edited(sizer, banded(only_chosen(sizes, name), phase, low, high))
+    candidate = other.pump_candidate(name, chosen["model"], chosen["l"], pass_device)
+
+    assert candidate["spread"] <= high / low
+    assert [candidate[key] for key in keys] == [chosen[key] for key in keys]
+    assert (candidate["lowest"]["ratio"] >= low) is fits
+    assert candidate["fits"] is fits
+    if fits:
+        size, _ = other.size_slave(name, pass_device)
+        assert [size[key] for key in keys] == [chosen[key] for key in keys]
+    else:
+        with pytest.raises(RumpaError, match=f"no candidate fits pump position {name}"):
+            other.size_slave(name, pass_device)
 
 
 @pytest.mark.parametrize("storage", [1.2, 1.7])
