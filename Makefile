@@ -9,7 +9,7 @@ all: signoff
 
 venv: .venv/installed
 
-# The package runs from the clone, so only the packages it imports are installed; an editable
+# The package runs from the clone, so only the packages it imports are installed. An editable
 # install would fetch a build backend that the project never imports.
 .venv/installed: pyproject.toml
 	python3 -m venv .venv
@@ -36,10 +36,10 @@ design: tables
 check-prediction: check-prediction-cell check-prediction-pump
 
 check-prediction-cell: tables
-	$(PYTHON) -m rumpa.sizing.check --block cell
+	$(PYTHON) -m rumpa.checks.prediction --block cell
 
 check-prediction-pump: tables
-	$(PYTHON) -m rumpa.sizing.check --block pump
+	$(PYTHON) -m rumpa.checks.prediction --block pump
 
 check-layout-rules: layouts
 	$(PYTHON) -m rumpa.checks.layout_rules build/gds/active_diode.gds build/gds/switch_p.gds
@@ -58,8 +58,8 @@ lef: layouts
 	  magic -dnull -noconsole -rcfile $(MAGICRC) ../../views/lef.tcl > magic.log 2>&1
 	test -s build/lef/active_diode.lef
 
-# The cell is signed off on its own reduced RC netlist: the wiring resistance of the nets in series
-# with the pass device and the capacitance of all nets (doc/active_diode.rst, RC extraction).
+# The cell is signed off on its own reduced RC netlist, which keeps the wiring resistance of the nets in
+# series with the pass device and the capacitance of all nets (doc/active_diode.rst, RC extraction).
 extract: layouts
 	$(PYTHON) -m rumpa.layout.extract build/gds/active_diode.gds --cell active_diode \
 	  --ports "A K VDDC VSS PH INH" --nets "A K" --names G --out build/extracted/active_diode.spice

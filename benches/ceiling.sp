@@ -4,7 +4,7 @@
 .param settle=10 window=40
 vddc vddc 0 {vdd}
 
-* D3N as a smooth switch, D4N the cell
+* D3N smooth, D4N the cell
 b3n x2n y1n i={(v(x2n,y1n)+sqrt(v(x2n,y1n)*v(x2n,y1n)+eps*eps))/(2*ron)}
 xdut 0 x2n vddc 0 ph inh active_diode
 

@@ -6,7 +6,7 @@
 .param capacitance_scale={100u/cstart} cycles={2000/capacitance_scale}
 .option method=gear
 
-* source
+* input source
 vsrc in0 ref sin(0 {vpeak} {1/period})
 rsrc in0 in 250
 

@@ -5,7 +5,7 @@
 .param settle=10 window=20 prerun_tenth=15 prerun_third=10 step=150u
 vddc vddc 0 {vdd}
 
-* D3N as a smooth switch, D4N the cell with its anode current sensed
+* D3N smooth, sensed D4N cell
 b3n x2n y1n i={(v(x2n,y1n)+sqrt(v(x2n,y1n)*v(x2n,y1n)+eps*eps))/(2*ron)}
 vsense_d4n 0 a_d4n 0
 xdut a_d4n x2n vddc 0 ph inh active_diode

@@ -5,7 +5,7 @@
 .param settle=10 window=20 prerun_tenth=15 prerun_third=10 step=150u
 vddc vddc 0 {vdd}
 
-* D4N as a smooth switch, D3N the cell with its anode current sensed
+* D4N smooth, sensed D3N cell
 b4n 0 x2n i={(v(0,x2n)+sqrt(v(0,x2n)*v(0,x2n)+eps*eps))/(2*ron)}
 vsense_d3n x2n a_d3n 0
 xdut a_d3n y1n vddc 0 ph inh active_diode

@@ -8,7 +8,7 @@
 .control
 run
 
-* switch currents from the sensed capacitor currents, positive side down from the storage
+* positive side from the storage
 let i_d4p = i(vstore) - i(vy2p)
 let i_d3p = i_d4p - i(vx2p)
 let i_d2p = i_d3p + i(vy2p) - i(vy1p)

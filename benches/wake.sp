@@ -6,15 +6,15 @@
 .option method=gear
 
 * At the default reltol of 1e-3 the run at ff_hot and 350 mV put a comparator node of D4N at -2.86 V
-* for 0.1 us as D4N's gate fell, 4.01 V across a device; at 1e-4 that node stays within the rails and
+* for 0.1 us as D4N's gate fell, 4.01 V across a device. At 1e-4 that node stays within the rails and
 * the greatest device voltage reads 1.39 V, so this bench keeps the tighter tolerance.
 .option reltol=1e-4
 
-* source
+* input source
 vsrc in0 ref sin(0 {vpeak} {1/period})
 rsrc in0 in {source}
 
-* capacitors at the ideal-switch levels of vstart, each with a zero-volt source that senses its current
+* capacitors at the ideal-switch levels
 cx1p in sx1p {cstart} ic={-vstart/8}
 vx1p sx1p x1p 0
 cx2p x1p sx2p {cstart} ic={-vstart/4}

@@ -27,8 +27,14 @@ D4P. The start-up devices need no release, and the active-diode cell keeps its s
      - 682.945 / 4
      - cathode
 
-The active diodes D4N and D3N have no start-up device. Their pass gates rest at ``VSS`` while the
-drivers are unpowered, which for D4N is its anode.
+The active diodes D4N and D3N have no start-up device, since the slaves' start-up devices alone meet
+the row at tt (Results). A start-up device inside ``switch_n`` would change the signed-off cell's
+layout, and the layout rule script allows each deep n-well one pass device. The cells' pass gates
+rest at ``VSS`` while the drivers are unpowered, which for D4N is its anode.
+
+A PMOS position takes a PMOS start-up device. An NMOS one there would need an isolated p-well on the
+anode inside the PMOS slave's deep n-well on the cathode, a junction that the switch's own forward
+voltage biases forward, with the substrate below it.
 
 Cold-start bench
 ----------------
@@ -69,10 +75,9 @@ does not see the wells after the stop.
      - D2P, D3P, D4P
      - ``VSS`` less the cathode
 
-The row's limit is 100 mV. A junction's forward current is its saturation current times
-exp(V / (kT/q)) less one, which at 100 mV and 85 C is about 24 times its saturation current, the
-order of the reverse leakage that every well carries anyway. In the 350 mV case of DR-5 it is
-about 82 000 times.
+A junction's forward current is its saturation current times exp(V / (kT/q)) less one, which at the
+row's 100 mV and 85 C is about 24 times its saturation current, the order of the reverse leakage that
+every well carries anyway. In the 350 mV case of DR-5 it is about 82 000 times.
 
 Window
 ------
@@ -105,14 +110,16 @@ Results
 -------
 
 ``signoff sim signoff/pump.toml coldstart --schematic --samples 0 --corner CORNER --at vpeak=0.35``
-measured the 350 mV rows on the schematic at each corner, with one ngspice thread a run, and the same
-command with ``--at vpeak=0.22`` the 220 mV rows. At tt and ff_hot the 350 mV run stops at the
-level, and the other runs take the whole window.
+measured the 350 mV rows on the schematic at each corner, and the same command with ``--at
+vpeak=0.22`` the 220 mV rows, each with one ngspice thread and timed with ``/usr/bin/time``. At tt
+and ff_hot the 350 mV run stops at the level, and the other runs take the whole window. The worst
+NMOS junction comes from the earlier ``signoff run signoff/pump.toml``, in which every run took the
+whole window. The stopped run at tt and 350 mV reads 98.4 mV there.
 
 .. list-table:: Cold-start figures, schematic
    :header-rows: 1
 
-   * - Row
+   * - Figure
      - tt
      - ss_cold
      - ff_hot
@@ -132,58 +139,47 @@ level, and the other runs take the whole window.
      - 0.00057 V
      - 0.409 V
      - 0.5 V or more
-   * - ``well_forward_bias``, 350 mV
-     - 326 mV
-     - 347 mV
-     - 292 mV
+   * - ``well_forward_bias``, D3P deep n-well on the substrate, 350 mV / 220 mV
+     - 326 / 219 mV
+     - 347 / 220 mV
+     - 292 / 216 mV
      - 100 mV or less
-   * - ``well_forward_bias``, 220 mV
-     - 219 mV
-     - 220 mV
-     - 216 mV
+   * - worst NMOS junction, the D3N p-well, 350 mV / 220 mV, whole window
+     - 98.6 / 83.7 mV
+     - 94.9 / 74.5 mV
+     - 44.7 / 38.7 mV
      - 100 mV or less
+   * - cycles simulated, 350 mV / 220 mV
+     - 177.3 / 200
+     - 200 / 200
+     - 26.2 / 200
+     - none
+   * - processor time, 350 mV / 220 mV
+     - 58 / 56 s
+     - 64 / 54 s
+     - 10 / 57 s
+     - none
 
-At tt the storage reaches 0.5 V at 17.7 s of the 20 s window. The ``well_forward_bias`` figures
-match those of the earlier ``signoff run signoff/pump.toml``, which ran every case to the end of the
-window. The stop shows in the worst NMOS junction at tt and 350 mV, the D3N p-well, which reads
-98.4 mV in the stopped run against 98.6 mV over the whole window in the earlier run (Well bias).
+A run that stops at the level does not show the storage beyond it. Run to the end of the window at
+ff_hot and 350 mV, the pump woke and reached 2.63 V (Study, last row), above the 1.8 V device limit,
+because the clamp is not built yet.
 
-.. list-table:: Length and processor time of the runs above, ``/usr/bin/time`` on ``signoff sim``
-   :header-rows: 1
+Well bias
+~~~~~~~~~
 
-   * - Case
-     - Cycles simulated
-     - Processor time
-   * - tt, 350 mV
-     - 177.3
-     - 58 s
-   * - ss_cold, 350 mV
-     - 200
-     - 64 s
-   * - ff_hot, 350 mV
-     - 26.2
-     - 10 s
-   * - tt, 220 mV
-     - 200
-     - 56 s
-   * - ss_cold, 220 mV
-     - 200
-     - 54 s
-   * - ff_hot, 220 mV
-     - 200
-     - 57 s
-
-In the earlier ``signoff run signoff/pump.toml`` on eight cores, the ff_hot run at 350 mV took the
-whole window, in which the pump woke and switched actively with up to 7700 time points a cycle. It
-took 1731 s and reached 2.63 V, above the 1.8 V device limit, because the clamp is not built yet.
-Since the run now ends at 0.5 V, this bench no longer shows that overshoot.
+D3P's n-well and deep n-well are its cathode ``IN2P``, which swings by the input peak around ``VSS``
+while the ladder is discharged, so the ``well_forward_bias`` row fails there. The NMOS wells stay
+within 100 mV because the max selectors follow the higher terminal. Their regular-Vt PMOS devices
+are in weak inversion at these swings, and each deep n-well drifts 33 to 92 mV below ``VSS``.
 
 Study
 -----
 
 Each configuration ran on the cold-start bench at 350 mV and 220 mV with ``signoff sim`` on a copy
 of the pump schematic edited for the configuration. The runs of the first four rows used 1 uF and
-20 cycles, before the window mapping above chose 10 uF.
+20 cycles, before the window mapping above chose 10 uF. The last row is the design's own
+configuration, from the earlier ``signoff run signoff/pump.toml`` in which every run took the whole
+window.
 
 .. list-table:: Storage at the end of the window (V), 350 mV / 220 mV, schematic
    :header-rows: 1
@@ -214,26 +210,11 @@ of the pump schematic edited for the configuration. The runs of the first four r
      - 0.0786 / 0.00057
      - 2.63 / 0.409
 
-The pull devices did no better than the passive pump at tt (0.135 V against 0.143 V) and little
-better at ss_cold (0.0124 V against 0.0091 V). The pass devices are sized for the drop at full drive,
-D4N at 4.56 um and D2N at 8.41 um, so even wired as dynamic-threshold diodes they carry too little at
-a few hundred millivolts, and a pull device that works from the input swing alone moves a pass gate
-only in subthreshold. The start-up devices add the conduction that the window needs. With
-100 / 0.35 um devices only at the six slaves the pump reached 0.542 V at tt (1 uF), and with them
-only inside the two cells 0.213 V. On top of NMOS start-up devices of 1000 um at the slaves, one of
-100 / 0.35 um inside each cell raised the storage at tt from 0.574 V to 0.611 V (10 uF). The cells
-have none in this design, since the slaves alone meet the row at tt. A device inside ``switch_n``
-would change the signed-off cell's layout, and the layout rule script allows each deep n-well one
-pass device.
-
-NMOS start-up devices at the PMOS positions as well, each in an isolated p-well on the anode, reached
-0.310 V at tt with 100 um, 0.432 V with 300 um, 0.511 V with 600 um and 0.574 V with 1000 um
-(10 uF). They leak little, but their p-well lies on the anode inside the PMOS slave's deep n-well on
-the cathode, a junction forward biased by the switch's own forward voltage with the substrate below
-it. PMOS start-up devices in the slave's own n-well avoid it. A pfet_01v8_lvt of 60 / 1 um there
-reached 0.501 V and one of 120 / 1 um 0.515 V at tt, with the NMOS positions at 1000 um. The sizer's
-PMOS start-up device is the widest under the leakage bound.
-
+Pull devices did no better than the passive pump at tt and little better at ss_cold. The pass devices
+are sized for the drop at full drive, D4N at 4.56 um and D2N at 8.41 um, so even wired as
+dynamic-threshold diodes they carry too little at a few hundred millivolts, and a pull device that
+works from the input swing alone moves a pass gate only in subthreshold. The start-up devices add
+the conduction that the window needs.
 
 Attempts at ss_cold
 -------------------
@@ -264,34 +245,8 @@ decide at any supply, reached 0.48 V only after 1 s at 1 uF at ss_cold, five win
 tables (L 0.35 um, 50 mV across, body at the source), 1 nA per um takes 0.396 V of gate voltage on
 nfet_01v8_lvt at ss_cold against 0.278 V at tt, and 0.358 V on pfet_01v8_lvt against 0.091 V, while
 a 350 mV input shared by the stages of a discharged ladder leaves each switch less than that. The
-storage at ss_cold grew from 0.0124 V to 0.0786 V over the three attempts, still a factor of six
-short, and on the PMOS side the leakage bound already sets the start-up devices' width.
-
-Well bias
----------
-
-``rumpa.measure coldstart`` on the final design's runs above gave the following figures.
-
-.. list-table:: Greatest forward bias (mV), 350 mV / 220 mV, schematic
-   :header-rows: 1
-
-   * - Junction
-     - tt
-     - ss_cold
-     - ff_hot
-   * - D3P deep n-well on the substrate
-     - 326 / 219
-     - 347 / 220
-     - 292 / 216
-   * - worst NMOS junction
-     - 98.6 / 83.7 (D3N p-well)
-     - 94.9 / 74.5 (D3N p-well)
-     - 44.7 / 38.7 (D3N p-well)
-
-D3P's n-well and deep n-well are its cathode ``IN2P``, which swings by the input peak around
-``VSS`` while the ladder is discharged, so the row fails there. The NMOS wells stay within 100 mV
-because the max selectors follow the higher terminal. Their regular-Vt PMOS devices are in weak
-inversion at these swings, and each deep n-well drifts 33 to 92 mV below ``VSS``.
+best attempt is still a factor of six short, and on the PMOS side the leakage bound already sets the
+start-up devices' width.
 
 Control waking
 --------------

@@ -96,7 +96,7 @@ Findings DR-1 to DR-11
      - Pre-charge from the ideal-switch solve, a settle of at least six time constants, and two
        windows that must agree within 1%.
      - ``tests/test_equations.py::test_bench_precharge_matches_the_solve`` and
-       ``test_solve_settles_on_the_precharge``; the benches' pre-charge run and its comparison with
+       ``tests/test_ladder.py::test_solve_settles_on_the_precharge``; the benches' pre-charge run and its comparison with
        1200-cycle settles in ``doc/active_diode.rst``;
        ``tests/test_measure.py::test_storage_charge_agreement_limit`` (0.99% passes, 1.01% fails) and
        ``test_run_short_of_its_last_window_by_the_end_tolerance``.
@@ -243,7 +243,7 @@ rows it was signed off on.
        branches, and a wait flag that holds the pass gate low until the bias current is large
        enough to turn the switch off before the forward voltage reverses.
      - ``active_diode:spec:low_supply_reverse_charge`` (VDDC and storage at 0.6, 0.7 and 0.8 V, every
-       corner) and ``d3n_forward_drop``, ``d3n_reverse_charge`` (the cell between IN4B and Y1N);
+       corner) and ``d3n_forward_drop``, ``d3n_reverse_charge`` (the cell between IN2N and Y1N);
        ``tests/test_netlist.py::test_bias_branch_touches_neither_sensed_input``;
        ``tests/test_sizing.py::test_wait_flag_falls_in_time_and_below_the_drop_row``,
        ``test_release_margin_just_past_fails``, ``test_turn_off_just_late_fails``,

@@ -5,15 +5,16 @@ Design
 ------
 
 The pump is the four-stage full-wave Cockcroft-Walton ladder of the reference design (An Active Diode
-Full-Wave Charge Pump, Section II.B) with eight pass devices. Two of them are ``active_diode`` cells,
-D4N between ``VSS`` and ``IN2N`` and D3N between ``IN2N`` and ``Y1N``. Each cell's ``INH`` takes the
-other cell's ``PH``, so neither phase turns on while the other conducts. The six slaves follow the
-phase of the cell that senses them. An NMOS slave's gate is driven from ``PH`` through two
-inverters and a PMOS slave's through one. ``CLKB`` and ``CLKT`` are buffered copies of the phases.
-The schematic is ``cells/pump.spice``, written by ``rumpa.netlist`` from
-``rumpa/netlist/templates/pump.spice.j2`` and the sizes. Each slave has a start-up device beside its
-pass device, which carries the ladder while the drivers have no supply (``doc/cold_start.rst``). The
-storage clamp is not built yet.
+Full-Wave Charge Pump, Section II.B) with eight pass devices, which conduct in two phases. Phase b,
+near the input's negative peak, is sensed by D4N and carries D2N, D1P and D3P. Phase t, near the
+input's positive peak, is sensed by D3N and carries D1N, D2P and D4P. The two sensed switches are
+``active_diode`` cells, D4N between ``VSS`` and ``IN2N`` and D3N between ``IN2N`` and ``Y1N``. Each
+cell's ``INH`` takes the other cell's ``PH``, so neither phase turns on while the other conducts. An
+NMOS slave's gate is driven from its phase's ``PH`` through two inverters and a PMOS slave's through
+one. ``CLKB`` and ``CLKT`` are buffered copies of phases b and t. The schematic is
+``cells/pump.spice``, written by ``rumpa.netlist`` from ``rumpa/netlist/templates/pump.spice.j2`` and
+the sizes. Each slave has a start-up device beside its pass device, which carries the ladder while
+the drivers have no supply (``doc/cold_start.rst``). The storage clamp is not built yet.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -23,7 +24,7 @@ storage clamp is not built yet.
      - Description
    * - ``IN1P``, ``IN2P``, ``IN1N``, ``IN2N``
      - inout
-     - pump-column nodes X1P, X2P, X1N, X2N, one external capacitor each
+     - pump-column nodes, one external capacitor each
    * - ``Y1P``, ``Y1N``
      - inout
      - storage-column nodes, one external capacitor each
@@ -109,25 +110,22 @@ Steady bench
 ------------
 
 ``benches/steady.sp`` holds the storage at the row's ``vdd`` and feeds ``VDDC`` from a source of its
-own at the same level (``benches/held.inc``). The ladder of ``benches/ladder.inc`` has 100 uF
-capacitors, each with a zero-volt source that senses its current, and the deck derives every
-switch's current by Kirchhoff's law, down the positive column from the storage source and down the
-negative column from the reference. The currents of D3N and D4N therefore include their comparators'
-input branches, as the cell's own bench does at its anode. ``rumpa.measure steady`` reports the drop
-and reverse share of every position by name and the worst of each, and fails unless the storage
-charge per cycle and the efficiency of the two windows agree.
-
-The capacitors start from a pre-charge of 15 cycles at a tenth of the capacitance and 10 at a third.
-The bench then settles for 5 cycles and measures over two windows of 20 cycles, at a print step of
-20 us. The supply ramps up over 40 us at the start of each run. ``doc/benches.rst`` gives the
-pre-charge, the window agreement and the comparison of these counts with the longer ones they
-replaced.
+own at the same level (``benches/held.inc``). The ladder of ``benches/ladder.inc`` senses the current
+of each capacitor with a zero-volt source, and the deck derives every switch's current by Kirchhoff's
+law, down the positive column from the storage source and down the negative column from the
+reference. The currents of D3N and D4N therefore include their comparators' input branches, as the
+cell's own bench does at its anode. ``rumpa.measure steady`` reports the drop and reverse share of
+every position by name and the worst of each, and fails unless the storage charge per cycle and the
+efficiency of the two windows agree. ``doc/benches.rst`` gives the pre-charge, the cycle counts and
+the window agreement, and Run time gives the print step.
 
 Results
 -------
 
-``signoff run signoff/pump.toml`` gave the following figures. Every position meets the 40 mV drop
-row at 220 mV and the 5% reverse row at 1.2 V storage at both inputs at every corner.
+``signoff run signoff/pump.toml`` on the schematic gave the figures of this section and of Power and
+efficiency. Every position meets the 40 mV drop row at 220 mV and the 5% reverse row at 1.2 V storage
+at both inputs at every corner. The drop row is set at 220 mV alone, and the drops at 400 mV are
+printed for reference.
 
 .. list-table:: Drop (mV) and reverse share (%) at 1.2 V storage, schematic
    :header-rows: 1
@@ -196,56 +194,33 @@ row at 220 mV and the 5% reverse row at 1.2 V storage at both inputs at every co
      - 48.4 / 0.004
      - 61.4 / 0.0003
 
-The drop row is set at 220 mV only; the drops at 400 mV are printed for reference. The same run
-gave 27.89 mV and 0.426% at worst over the ten mismatch samples at tt, 220 mV and 1.2 V.
+Over the ten mismatch samples at tt, 220 mV and 1.2 V the worst drop was 27.89 mV and the worst
+reverse share 0.426%.
 
-At 1.5 and 1.65 V storage D1P conducts backwards by more than the 5% that the locked rows allow, and
-at 1.65 V D1N comes within 0.02 points of it (4.99% at ss_cold). D1P's loop reaches its current zero
-before D4N ends phase b, and its margin shrinks as its half drive gains on D4N's full drive with the
-storage (DR-18). Sizes that hold the slaves' band up to the clamp's knee meet both rows, but at twice
-the run time, through the chatter below (``doc/sizing.rst``, Band over the storage range).
-
-.. list-table:: Worst reverse share (%) at 1.5 and 1.65 V storage, schematic, same run
-   :header-rows: 1
-
-   * - Point
-     - tt
-     - ss_cold
-     - ff_hot
-   * - 220 mV, 1.5 V
-     - 0.34
-     - 0.10
-     - 4.04
-   * - 350 mV, 1.5 V
-     - 4.63
-     - 3.56
-     - 5.27
-   * - 400 mV, 1.5 V
-     - 5.20
-     - 4.02
-     - 5.88
-   * - 400 mV, 1.65 V
-     - 6.74
-     - 6.33
-     - 6.81
+At 1.5 and 1.65 V storage D1P's loop reaches its current zero before D4N ends phase b, and D1P
+conducts backwards by more than the 5% that the locked rows allow (Power and efficiency). Its margin
+shrinks as its half drive gains on D4N's full drive with the storage (DR-18). At 1.65 V D1N reaches
+4.99% at ss_cold. Sizes that hold the slaves' band up to the clamp's knee meet both rows, but the
+phase-end chatter then doubles the run time (``doc/sizing.rst``, Band over the storage range).
 
 Power and efficiency
 --------------------
 
-``benches/pump_power.sp`` holds ``VDDC`` and the storage apart at the row's ``vdd``, with the same
-circuit and counts as the steady bench, and runs the ladder twice, with the input running and at
-zero. ``active_uw`` is the mean power into ``VDDC`` over the two windows of the first run, which is
-the steady bench's run at the same point. ``quiescent_uw`` adds the mean power that the storage
-source delivers into ``VSTORE`` at zero input, since the idle ladder leaks the held storage back
-(SR-3). ``rumpa.measure power`` reports both, as for the cell.
+``benches/pump_power.sp`` holds ``VDDC`` and the storage apart at the row's ``vdd``, with the steady
+bench's circuit and counts, and runs the ladder twice, with the input running and at zero. The first
+run is the steady bench's run at the same point. ``active_uw`` is the mean power into ``VDDC`` over
+its two windows. ``quiescent_uw`` adds the mean power that the storage source delivers into
+``VSTORE`` at zero input, since the idle ladder leaks the held storage back (SR-3). ``rumpa.measure
+power`` reports both, as for the cell.
 
 The steady bench also drives a copy of the source into a 250 ohm load. ``efficiency_pct`` is the mean
 power into the held storage with ``VDDC`` tied to it, that is the storage source's power less the
-control's, over the mean power into that matched load, both over the two windows (equation (2) of
-the reference design, Section III.A). A unit test runs the bench's matched-load lines alone and holds
-their power to V_peak^2 / (8 R_s), 61.25 uW at 350 mV.
+control's, over the mean power into that matched load, both over the two windows (equation (2) of the
+reference design, Section III.A).
+``tests/test_measure.py::test_matched_load_against_peak_squared_over_eight_source_resistances`` runs
+the bench's matched-load lines alone and holds their power to V_peak^2 / (8 R_s), 61.25 uW at 350 mV.
 
-.. list-table:: Power and efficiency at 1.5 V storage, schematic, ``signoff run signoff/pump.toml``
+.. list-table:: Rows at 1.5 and 1.65 V storage, schematic, ``signoff run signoff/pump.toml``
    :header-rows: 1
 
    * - Figure
@@ -253,6 +228,26 @@ their power to V_peak^2 / (8 R_s), 61.25 uW at 350 mV.
      - ss_cold
      - ff_hot
      - Limit
+   * - ``reverse_pct``, 220 mV, 1.5 V
+     - 0.34
+     - 0.10
+     - 4.04
+     - 5 or less
+   * - ``reverse_pct``, 350 mV, 1.5 V
+     - 4.63
+     - 3.56
+     - 5.27
+     - 5 or less
+   * - ``reverse_pct``, 400 mV, 1.5 V
+     - 5.20
+     - 4.02
+     - 5.88
+     - 5 or less
+   * - ``reverse_pct``, 400 mV, 1.65 V
+     - 6.74
+     - 6.33
+     - 6.81
+     - 5 or less
    * - ``active_uw``, 220 mV / 400 mV
      - 0.350 / 0.369
      - 0.182 / 0.191
@@ -272,13 +267,12 @@ their power to V_peak^2 / (8 R_s), 61.25 uW at 350 mV.
 Prediction and planted faults
 -----------------------------
 
-``make check-prediction-pump`` (``python -m rumpa.sizing.check --block pump``) predicts the drop of
-every position at the drop row's point and tt, each position's on-resistance at its own gate drive
-from the tables times the ladder's current moment, with equation (1) fed the mean of the eight drops.
-It predicts the active power as the two comparators' bias power and the gate charge of all eight pass
-devices at 100 Hz. It runs the steady and power benches at the same point and holds the worst
-predicted drop and the power each within a factor of 1.4 of ngspice's. The run of this change gave
-the figures below.
+``make check-prediction-pump`` predicts the drop of every position at the drop row's point and tt,
+each position's on-resistance at its own gate drive from the tables times the ladder's current
+moment, with equation (1) fed the mean of the eight drops. It predicts the active power as the two
+comparators' bias power and the gate charge of all eight pass devices at 100 Hz. It runs the steady
+and power benches at the same point and holds the worst predicted drop and the power each within a
+factor of 1.4 of ngspice's.
 
 .. list-table:: Prediction at 220 mV, 1.2 V storage and tt, ``make check-prediction-pump``
    :header-rows: 1
@@ -318,63 +312,46 @@ aimed at a one-point project row where it fails at every point, so that it runs 
      - ``spec:reverse_charge_tt_400mv``, the reverse row at tt and 400 mV, where the storage gives
        charge back
 
-Under ``slave_shrunk`` the ladder settles too slowly for the short form: its two windows disagreed by
-0.95% against the 0.383% allowed, so the run gave no value and a fault check counts no failure from
-it. ``forward_drop_tt`` therefore has a pre-charge of 120 cycles at a third of the capacitance and a
-settle of 20 cycles. The power half of the prediction does not move under ``stage_sign``, since the
-storage is held, which stands on ``signoff/pending`` as ``rumpa:prediction_power``.
+Under ``slave_shrunk`` the ladder settles too slowly for the short form, whose two windows then
+disagree, so the run gives no value and a fault check counts no failure from it. ``forward_drop_tt``
+therefore has a pre-charge of 120 cycles at a third of the capacitance and a settle of 20 cycles. The
+power half of the prediction does not move under ``stage_sign``, since the storage is held, and that
+miss stands on ``signoff/pending`` as ``rumpa:prediction_power``.
 
 Phase-end chatter
 -----------------
 
 When a phase turns off, its slaves stop the current of their loops through the 250 ohm source along
 with the sensed switch. The sensed switch's forward voltage then jumps by that current times the
-source resistance. At ss_cold and 220 mV D4N turned off at 1.7 mV with D1P still at 12 mV, and its
-forward voltage jumped to 15.6 mV, above its turn-on threshold, so it turned on again. The slaves of
-phase b lag D4N at ss_cold because their resistance there sits near the top of their band
-(``doc/sizing.rst``, Pump switches). Each extra turn-on conducts forward and charges the slave gates
-of its phase, about 4 pF, some 6 pJ at 1.2 V, so it costs the pump nothing that a row measures.
+source resistance. Where a slave still carries current when the sensed switch turns off, the jump
+can pass the sensed switch's turn-on threshold, and it turns on again. The slaves of phase b lag D4N
+at ss_cold because their resistance there sits near the top of their band (``doc/sizing.rst``, Pump
+switches). Each extra turn-on conducts forward and recharges the slave gates of its phase, so it
+costs nothing that a row measures. In ``signoff run signoff/pump.toml`` phase b did not turn on
+exactly once in 5 of the 40 cycles at ss_cold, 220 mV and 1.2 V, in all 40 at ss_cold, 400 mV and
+1.2 V, and in none at any other point.
 
-.. list-table:: Chatter in the steady bench, ``signoff run signoff/pump.toml``
-   :header-rows: 1
+The chatter's cost is run time. In the full ladder at ss_cold, 220 mV and 1.2 V a cycle took 608 time
+points on average, 537 to 713, against the 500 that the 20 us print step sets (``python -m
+rumpa.measure.decay`` on the run of ``signoff sim signoff/pump.toml steady --schematic --samples 0
+--corner ss_cold --at vpeak=0.22 --at vdd=1.2 --at settle=0 --at window=25``). With ten times the
+ripple, a pre-charge at a tenth of the capacitance was far worse. At ss_cold, 400 mV and 1.65 V that
+stage took 455 of the run's 462 s (ngspice's ``rusage`` after each stage, on a copy of the run's deck
+cut to three full-capacitance cycles), so the pump's benches skip it (``doc/benches.rst``,
+Pre-charge).
 
-   * - Point
-     - Cycles of 40 in which phase b does not turn on exactly once
-   * - ss_cold, 220 mV, 1.2 V
-     - 5
-   * - ss_cold, 400 mV, 1.2 V
-     - 40
-   * - every other point
-     - 0
+The chatter is not ended. A blanking circuit that holds each phase off from its own turn-off until
+the other phase has conducted has a second stable state whenever the comparator asks to conduct,
+with the phase off and held or on and not held, and at a 20 us print step ngspice jumps between the
+two. A delay on the rising edge of the slaves' drive must outlast the sensed switch's own second
+pulse, which takes tens of megohms of high-sheet poly or tens of picofarads, each some thousands of
+square micrometres, and delays every turn-on of the slaves as well. The cause, the slaves' lag at
+ss_cold, is left to the slaves' band over the supply and storage range.
 
-The chatter's cost is run time. In the full ladder at ss_cold, 220 mV and 1.2 V a cycle took 608
-time points on average, 537 to 713, against the 500 that the 20 us print step sets
-(``python -m rumpa.measure.decay`` on the run of ``signoff sim signoff/pump.toml steady --schematic
---samples 0 --corner ss_cold --at vpeak=0.22 --at vdd=1.2 --at settle=0 --at window=25``). At
-ss_cold, 400 mV and 1.65 V a full-capacitance cycle took 520. The pre-charge at a tenth of the
-capacitance was far worse. There a cycle took 7,700 accepted time points and that stage took 455 of
-the run's 462 s (ngspice's ``rusage`` after each stage, on a copy of the run's deck cut to three
-full-capacitance cycles), and at ss_cold and 220 mV the sensed switch turned on again five or six
-times in every cycle of it. The pump's benches therefore start their pre-charge at a third of the
-capacitance (``doc/benches.rst``, Pre-charge), which removed most of the chatter's cost.
+Run time
+--------
 
-The chatter is not ended. Two changes were tried. A blanking circuit that held each phase off from
-its own turn-off until the other phase had conducted is a second stable state whenever the comparator
-asks to conduct, with the phase off and held or on and not held. At a 20 us print step ngspice jumped
-between the two inside one step, ending 2 of 60 conductions at ss_cold after a few microseconds, with
-a latch or with capacitor nodes alike, and at a 1 us step it took 4.7 s a cycle. A delay on the
-rising edge of the slaves' drive, tried with an ideal RC on an edited copy of the schematic at a
-tenth of the capacitance, cut the time points of a cycle from 950 to 745 with 150 us and to 840 with
-40 us, since the sensed switch's own second pulse lasts about 55 us and the slaves must stay off
-through it. A transistor delay of that length needs tens of megohms of high-sheet poly or tens of
-picofarads, each some thousands of square micrometres, and delays every turn-on of the slaves as
-well. The root cause, the slaves' lag at ss_cold, is taken up with the slaves' band over the supply
-and storage range.
-
-Run time (DR-14)
-----------------
-
-A ladder with both active diodes ran far slower than with one for three reasons, found on the
+A ladder with both active diodes ran far slower than with one (DR-14). The causes were found on the
 schematic at ss_cold and 220 mV.
 
 .. list-table::
@@ -383,15 +360,15 @@ schematic at ss_cold and 220 mV.
    * - Cause
      - Effect
      - Fix
-   * - the phase-end chatter above
+   * - the phase-end chatter
      - 500 to 600 time points and about 14 Newton iterations each in the 0.1 ms after phase b ends,
        80% of a cycle's points in the first pump bench
-     - not ended; the pre-charge no longer runs at a tenth of the capacitance, where it was worst
+     - not ended, and the pump's pre-charge skips the tenth of the capacitance, where it was worst
    * - ``ngspice -b`` runs a deck's ``.tran`` once more after its control block
      - every steady-state bench, the cell's too, simulated its main run twice
-     - each bench quits at the end of its control block, which halved a run
+     - each bench quits at the end of its control block, which halves a run
    * - the 150 us print step of the cell's benches
-     - in runs of the pump with the blanking circuit ngspice stepped over comparator decisions and
-       ended a phase 14 us after it began
-     - the pump bench prints every 20 us; in those runs the phase edges at 20 and 50 us agreed with
-       a 2 us run within 60 us, and at 150 us they did not
+     - in pump runs with a blanking circuit ngspice stepped over comparator decisions and ended a
+       phase 14 us after it began
+     - the pump's benches print every 20 us. In those runs steps of 20 and 50 us put the phase edges
+       within 60 us of a 2 us run, and a step of 150 us did not.

@@ -39,10 +39,6 @@ Equations
    * -
      - ``precharge``
      - each of the eight switches adds an eighth of the held storage
-   * -
-     - ``solve``
-     - ngspice run of the ladder with eight ideal switches of one resistance, started at the
-       pre-charge and run 60 cycles, measured over 10
    * - ``rectifier``
      - ``stage_efficiency``
      - V_rect / (V_rect + 2 V_D)
@@ -59,9 +55,13 @@ Equations
      - the sensed voltage that the turn-off ramp passes while the output swings to the trip point,
        sqrt(2 C swing slope / gms)
 
-The solve stops with an error if any node settles more than 2 mV from the pre-charge. At 220 mV and
-1.2 V it settled within 1 mV of it with 1 ohm switches and within 0.03 mV with 556 ohm switches,
-which are the levels that ``benches/ladder.inc`` starts from (``tests/test_equations.py``).
+The ladder solve of ``rumpa.sizing.ladder`` starts the ladder with eight ideal switches of one
+resistance at the pre-charge, lets it settle for 60 cycles in ngspice and measures it over the next
+10. It stops with an error if any node settles more than 2 mV from the pre-charge. With 450 ohm
+switches at 220 mV and 1.2 V every node settles within those 2 mV
+(``tests/test_ladder.py::test_solve_settles_on_the_precharge``), and the levels that
+``benches/ladder.inc`` starts from are the pre-charge at 1.2 and 1.5 V storage
+(``tests/test_equations.py::test_bench_precharge_matches_the_solve``).
 
 Pass device
 -----------
@@ -135,7 +135,9 @@ the 40 um inputs that it asks for cost 84 um2 more gate than it saves.
 
 The offset bench over 40 samples at tt and 1.5 V gave a sigma of 0.521 mV against the 0.530 mV
 predicted at 1.2 V (``signoff sim signoff/active_diode.toml offset --schematic --samples 40``). The
-delay model is conservative.
+delay error is checked only against its formula worked by hand
+(``tests/test_equations.py::test_ramp_delay_error_by_hand``), and no test or check compares it with a
+simulated delay.
 
 Wait flag
 ---------
@@ -179,13 +181,13 @@ Pump switches
 -------------
 
 Only the two active diodes decide when a phase ends, so each slave's on-resistance is held within a
-band of the one that senses its phase (DR-12). D4N senses phase b (D2N, D1P, D3P) with its gate
-driven by the whole storage, and D3N phase t (D1N, D2P, D4P) with three quarters of it. Each slave's
-gate swings between ``VSS`` and ``VDDC`` against a source at a fixed share of the storage, so its
-drive is that share of the storage. The sizer reads R times W at 50 mV across from the tables for
-every model and length of the design targets and divides it by the sensed switch's resistance. The
-ratio must stay at or above the band's lower edge at every corner at every storage of the storage
-range, in steps of 0.1 V, and at or under its upper edge at every corner at the drop row's storage.
+band of the active diode that senses its phase (DR-12, ``doc/pump.rst``, Design). D4N's gate is
+driven by the whole storage and D3N's by three quarters of it. Each slave's gate swings between
+``VSS`` and ``VDDC`` against a source at a fixed share of the storage, so its drive is that share of
+the storage. The sizer reads R times W at 50 mV across from the tables for every model and length of
+the design targets and divides it by the sensed switch's resistance. The ratio must stay at or above
+the band's lower edge at every corner at every storage of the storage range, in steps of 0.1 V, and
+at or under its upper edge at every corner at the drop row's storage.
 Each phase has a band of its own (``[pump_switches]`` of ``design/targets.toml``).
 
 .. list-table:: Targets
@@ -349,11 +351,11 @@ Predictions against ngspice
 
 The prediction takes the ladder's output resistance from the solve with 1 ohm switches (46.38 kohm,
 12.07 uA into 1.2 V), the pulse shape from the solve with switches of the pass device's tt
-resistance, and iterates equation (1) with the switch drop until current and drop agree. The power is
-the bias branch, the anode branch and the wait load at the storage level, the mirror branch for the
-conducting share of the cycle (26%), and the pass gate's charge at 100 Hz. ``make check-prediction`` (``python -m rumpa.sizing.check``)
-compares both with the ``conduction`` and ``power`` benches at tt, 220 mV and 1.2 V on the committed
-schematic, and fails outside a factor of 1.4.
+resistance, and iterates equation (1) with the switch drop until current and drop agree. The power
+is the bias branch, the anode branch and the wait load at the storage level, the mirror branch for
+the conducting share of the cycle (26%), and the pass gate's charge at 100 Hz.
+``make check-prediction-cell`` compares both with the ``conduction`` and ``power`` benches at tt,
+220 mV and 1.2 V on the committed schematic, and fails outside a factor of 1.4.
 
 .. list-table:: Prediction check at tt, 220 mV, 1.2 V
    :header-rows: 1
@@ -385,6 +387,6 @@ the gate charge that the prediction takes from the operating point do not depend
 and neither does the bias branch. The fault moves the predicted power by nothing, and the miss stands
 on ``signoff/pending`` as ``rumpa:prediction_power``.
 
-The numbers in this report come from ``python -m rumpa.sizing`` and ``python -m rumpa.sizing.check``
-on the tables of ``make tables``, and, for the fault, from the same check on a copy of the
+The numbers in this report come from ``python -m rumpa.sizing`` and ``make check-prediction-cell`` on
+the tables of ``make tables``, and, for the fault, from the same check on a copy of the
 repository with the patch applied.

@@ -13,7 +13,7 @@ from rumpa.errors import RumpaError
 from rumpa.layout import rules
 from rumpa.layout.cells import write
 from rumpa.layout.primitives import Box, Figure, mos, nm, pin, wire
-from rumpa.sizes import pdk_root
+from rumpa.kit import magic_file
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -30,7 +30,7 @@ def cells(tmp_path_factory):
 def kit_rule():
     """The met1 ratio limit of a gate that no diffusion ties down, and the met1 thickness, from the
     kit's Magic tech."""
-    text = (pdk_root() / "sky130A" / "libs.tech" / "magic" / "sky130A.tech").read_text()
+    text = magic_file("tech").read_text()
     limit = re.search(r"^\s*antenna\s+(?:\S+,)?m1(?:,\S+)?\s+sidewall\s+(\S+)", text, re.M)
     thickness = re.search(r"^\s*height\s+allm1\s+\S+\s+(\S+)", text, re.M)
     return float(limit[1]), float(thickness[1])
@@ -94,7 +94,7 @@ def test_gate_on_a_long_met1_wire_fails(tmp_path, capsys):
     found = re.search(rf"antenna_gate: metal1 ratio (\S+) > limit {limit:g}, gate net G at \(0\.455, 0\.210\)$",
                       violation)
     assert found, violation
-    # Magic's ratio stands 0.2 above the drawn outline's: it adds 0.08 um of sidewall for the mcon cut
+    # Magic's ratio stands 0.2 above the drawn outline's, since it adds 0.08 um of sidewall for the mcon cut
     # inside the gate pad
     assert float(found[1]) == pytest.approx(drawn + 0.2, abs=0.05)
 

@@ -2,7 +2,6 @@ import math
 import re
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from rumpa.equations import comparator, rectifier, stages
@@ -73,39 +72,6 @@ def test_bench_precharge_matches_the_solve(storage):
         assert node[plus] - node[minus] == pytest.approx(eval(value, {"vdd": storage}), abs=1e-9)
     for name, level in stages.precharge(storage).items():
         assert node[name] == pytest.approx(level, abs=1e-9)
-
-
-def test_solve_settles_on_the_precharge(tmp_path):
-    solved = stages.solve(0.22, 1.2, 450.0, tmp_path)
-
-    for name, level in stages.precharge(1.2).items():
-        assert solved.levels[name] == pytest.approx(level, abs=2e-3)
-    assert solved.drop == pytest.approx(solved.switch * solved.moment)
-    assert 0 < solved.moment < solved.peak
-    assert 0 < solved.duty < 0.5
-    assert 5e-6 < solved.current < 12e-6
-
-
-def test_solve_records_every_node(tmp_path):
-    solved = stages.solve(0.22, 1.2, 450.0, tmp_path)
-    span = solved.time[-1] - solved.time[0]
-
-    for name, level in solved.levels.items():
-        assert np.trapezoid(solved.voltage(name), solved.time) / span == pytest.approx(level, abs=1e-9)
-    assert np.trapezoid(solved.voltage("in"), solved.time) / span == pytest.approx(solved.levels["ref"], abs=2e-3)
-
-    # the lowest switch's current from its recorded voltage, and the switches of each side in series
-    lowest = np.maximum(solved.across("4n"), 0) / solved.switch
-    assert np.trapezoid(lowest, solved.time) / span == pytest.approx(solved.current, rel=1e-3)
-    positive = sum(solved.across(name) for name in ("1p", "2p", "3p", "4p"))
-    negative = sum(solved.across(name) for name in ("1n", "2n", "3n", "4n"))
-    assert np.allclose(positive, solved.voltage("ref") - 1.2)
-    assert np.allclose(negative, -solved.voltage("ref"))
-
-
-def test_solve_with_bad_input_fails(tmp_path):
-    with pytest.raises(RumpaError, match="positive peak"):
-        stages.solve(0.22, 1.2, 0.0, tmp_path)
 
 
 def test_rectifier_stage_by_hand():

@@ -9,6 +9,7 @@ import pytest
 from rumpa.errors import RumpaError
 from rumpa import spice
 from rumpa.gmid import lookup, sweep
+from rumpa.kit import model_library
 
 CASES = Path(__file__).parent / "cases"
 THERMAL_VOLTAGE = 1.380649e-23 * 300.15 / 1.602176634e-19
@@ -96,7 +97,7 @@ def gate_capacitance(length, vgs, vds, folder):
     """Cgg/W of nfet_01v8 at tt from an ngspice operating point of its own, source and body grounded."""
     name = "@m.xm.msky130_fd_pr__nfet_01v8[cgg]"
     output = spice.run(folder, "op", "\n".join([
-        "* gate capacitance of nfet_01v8", f".lib {sweep.model_library('sky130A')} tt", ".temp 27",
+        "* gate capacitance of nfet_01v8", f".lib {model_library()} tt", ".temp 27",
         f"vg g 0 {vgs}", f"vd d 0 {vds}", f"xm d g 0 0 sky130_fd_pr__nfet_01v8 w=5 l={length}",
         ".control", "op", f"print {name}", ".endc", ".end", "",
     ]))

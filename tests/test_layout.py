@@ -361,7 +361,7 @@ def test_load_mirror_and_bias_load_share_a_centroid():
     middle = centroid(figure.terminals("load"))
     for name in ("mirror", "bias_load"):
         assert centroid(figure.terminals(name)) == pytest.approx(middle, abs=5)
-    # one finger of each in each of two rows
+    # two rows of each
     for name in ("load", "mirror", "bias_load"):
         assert len({box.y0 for box in figure.terminals(name)}) == 2
 
@@ -533,12 +533,12 @@ def test_bias_branch_runs_from_vddc_to_vss_apart_from_the_inputs(extracted):
     assert bias_input.width == pytest.approx(table["bias_input"]["w"])
     bias = bias_load.nets["G"]
     assert bias_input.nets["G"] == bias and bias not in ("A", "K")
-    # load, mirror, hysteresis and wait loads mirror the bias load; the wait input's gate sits on it too
+    # mirrors of the bias load
     mirrors = [device for device in devices if device.nets["G"] == bias]
     assert sorted((device.kind, round(device.width, 3)) for device in mirrors) == sorted(
         [("PMOS", table[name]["w"]) for name in ("bias_load", "load", "load", "hysteresis_load", "wait_load")]
         + [("NSUB", table[name]["w"]) for name in ("bias_input", "wait_input")])
-    # the load feeds the anode input's diode, whose source is the anode
+    # anode input diode and load
     anode = only(devices, "NSUB", channel="A")
     assert anode.nets["G"] in anode.channel
     only(mirrors, "PMOS", channel=anode.nets["G"])
@@ -566,7 +566,7 @@ def test_nor_on_the_pass_gate_has_three_inputs(extracted):
     pull_downs = [device for device in devices if device.kind == "NSUB" and gate in device.channel]
     assert len(pull_downs) == 3 and all(device.channel == {gate, "VSS"} for device in pull_downs)
     assert all(device.width == pytest.approx(table["gate_n"]["w"]) for device in pull_downs)
-    # the pull-up stack from G to VDDC on the same three gates, INH's in the middle
+    # pull-up stack, INH's in the middle
     node, stack = gate, []
     while node != "VDDC":
         device = only([device for device in devices if device not in stack], "PMOS", channel=node)

@@ -113,7 +113,7 @@ def test_deep_n_well_beside_the_switch_without_a_transistor_fails(tmp_path):
     figure = switch_n(sizes.load(CASES / "sizes.toml"))
     outline = figure.terminal("outline")
 
-    # the generator's deep n-well and rings round a p-well tap, beside the switch
+    # empty well beside the switch
     empty = dnw_switch(tap("p", Box(0, 0, nm(1.0), nm(1.0))), "n")
     empty = figure.place(empty, outline.x1 + nm(rules.DIFF_SPACE) - empty.terminal("outline").x0, 0, ports=False)
     well = empty.terminal("dnwell")

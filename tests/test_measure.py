@@ -160,7 +160,7 @@ def test_segment_crossing_zero_splits_at_the_crossing():
     current = np.array([2.0, -2.0])
     voltage = np.array([0.0, 2.0])
 
-    # forward from 0 to 0.5 s: i = 2 - 4t, v = 2t
+    # forward from 0 to 0.5 s with i = 2 - 4t and v = 2t
     assert forward(time, current, voltage) == pytest.approx((0.5, 1 / 6))
     assert forward(time, -current, voltage)[0] == pytest.approx(0.5)
 
@@ -252,8 +252,8 @@ def test_worst_device_is_the_greater_in_either_place(capsys, tmp_path, order):
     assert values["reverse_pct"] == values["reverse_pct_leaky"]
 
 
-# 48.98% of a 350 mV peak's matched power, 0.35**2 / (8 * 250) = 61.25 uW; each wave's ripple averages
-# out over whole cycles
+# 48.98% of a 350 mV peak's matched power, 0.35**2 / (8 * 250) = 61.25 uW. Each wave's ripple averages
+# out over whole cycles.
 HARVEST = {"pharvest": lambda time: 30e-6 + 5e-6 * np.sin(2 * np.pi * time / PERIOD),
            "pmatched": lambda time: 61.25e-6 * (1 - np.cos(4 * np.pi * time / PERIOD))}
 
@@ -335,8 +335,8 @@ def test_efficiency_over_both_windows_against_hand_calculation(capsys, tmp_path)
     values = figures(out)
     assert values["window_agreement_pct"] == pytest.approx(spread, rel=1e-5)
 
-    # the harvest rises in a straight line, so its mean over both windows is its value where window 2
-    # begins; window 2's mean alone stands about half the spread higher
+    # The harvest rises in a straight line, so its mean over both windows is its value where window 2
+    # begins. Window 2's mean alone stands about half the spread higher.
     harvest = 30e-6 * ramp(np.array((SETTLE + window) * PERIOD), spread, window=window) / AMPLITUDE
     assert values["efficiency_pct"] == pytest.approx(100 * harvest / 61.25e-6, rel=1e-4)
 

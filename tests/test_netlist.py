@@ -89,7 +89,7 @@ def test_pump_wires_both_cells_and_every_slave_to_its_phase(tmp_path):
     assert instances["xd4n"] == "VSS IN2N VDDC VSS phase_b phase_t active_diode".split()
     assert instances["xd3n"] == "IN2N Y1N VDDC VSS phase_t phase_b active_diode".split()
 
-    # slave positions, their phases and the gate polarity of their flavour
+    # slave places, phases and polarities
     places = {"d2n": ("Y1N", "IN1N", "b"), "d1n": ("IN1N", "REF", "t"), "d1p": ("REF", "IN1P", "b"),
               "d2p": ("IN1P", "Y1P", "t"), "d3p": ("Y1P", "IN2P", "b"), "d4p": ("IN2P", "VSTORE", "t")}
     sizes = tomllib.loads((CASES / "sizes.toml").read_text())["pump"]
@@ -109,8 +109,8 @@ def test_start_up_device_is_a_diode_on_its_slaves_body_terminal(tmp_path):
     cells = subcircuits((tmp_path / "pump.spice").read_text())
     startups = tomllib.loads((CASES / "sizes.toml").read_text())["startup"]
 
-    # drain, gate, source and body: gate and body on the anode of an NMOS and the cathode of a PMOS,
-    # where the slave's own body sits
+    # start devices with gate and body where the slave's own body sits, on the anode of an NMOS and the
+    # cathode of a PMOS
     for name, size in startups.items():
         _, lines = cells[f"slave_{name}"]
         instances = {words[0]: words for words in lines}

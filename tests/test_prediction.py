@@ -9,9 +9,12 @@ from scipy.optimize import brentq
 
 from rumpa import sizes as sizes_module
 from rumpa.gmid.lookup import load as load_table
-from rumpa.sizing import Sizer, check, read_spec, read_targets, resistor_ohms
-from rumpa.sizing.check import compare, main, simulate
+from rumpa.checks import prediction as check
+from rumpa.checks.prediction import compare, main, operating_point, simulate
+from rumpa.sizing import Sizer
+from rumpa.sizing.inputs import read_spec, read_targets
 from rumpa.sizing.predict import Prediction, predict
+from rumpa.sizing.resistor import resistor_ohms
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "signoff" / "active_diode.limits.toml"
@@ -34,7 +37,8 @@ def sizer(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def predicted(sizer):
-    return predict(sizer, sizes_module.load(SIZES))
+    sizes = sizes_module.load(SIZES)
+    return predict(sizes, operating_point(sizer, sizes))
 
 
 @pytest.fixture(scope="module")
@@ -52,7 +56,8 @@ def prediction(drop_factor, power_factor):
 
 def fake_design(monkeypatch, predicted):
     monkeypatch.setattr(check, "Sizer", lambda *arguments: None)
-    monkeypatch.setattr(check, "predict", lambda sizer, sizes: predicted)
+    monkeypatch.setattr(check, "operating_point", lambda sizer, sizes: None)
+    monkeypatch.setattr(check, "predict", lambda sizes, point: predicted)
 
 
 def fake_benches(monkeypatch, results):

@@ -7,8 +7,10 @@ from test_prediction import CELLS, SIZES, SPEC, TABLES, TARGETS
 from rumpa import sizes as sizes_module
 from rumpa.equations import stages
 from rumpa.gmid.lookup import load as load_table
-from rumpa.sizing import Sizer, check, predict as predict_module, read_spec, read_targets
-from rumpa.sizing.check import main
+from rumpa.checks import prediction as check
+from rumpa.checks.prediction import main, operating_point
+from rumpa.sizing import Sizer, predict as predict_module
+from rumpa.sizing.inputs import read_spec, read_targets
 from rumpa.sizing.predict import PumpPrediction, predict, predict_pump, pump_resistances
 
 POSITIONS = ("d4n", "d3n", "d2n", "d1n", "d1p", "d2p", "d3p", "d4p")
@@ -22,13 +24,17 @@ def sizer(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def predicted(sizer):
-    return predict_pump(sizer, sizes_module.load(SIZES))
+def point(sizer):
+    return operating_point(sizer, sizes_module.load(SIZES))
 
 
-def test_drops_follow_equation_one_by_hand(sizer, predicted):
-    typical = next(corner for corner in sizer.spec.corners if corner.table == "tt")
-    resistances = pump_resistances(sizer, sizes_module.load(SIZES), typical)
+@pytest.fixture(scope="module")
+def predicted(point):
+    return predict_pump(sizes_module.load(SIZES), point)
+
+
+def test_drops_follow_equation_one_by_hand(sizer, point, predicted):
+    resistances = pump_resistances(sizes_module.load(SIZES), point)
     ideal = sizer.solve(1.0)
     shaped = sizer.solve(sum(resistances.values()) / 8)
 
@@ -41,10 +47,9 @@ def test_drops_follow_equation_one_by_hand(sizer, predicted):
         assert predicted.drops[name] == pytest.approx(by_hand, rel=1e-5)
 
 
-def test_slave_resistance_by_hand(sizer):
-    typical = next(corner for corner in sizer.spec.corners if corner.table == "tt")
+def test_slave_resistance_by_hand(point):
     sizes = tomllib.loads(SIZES.read_text())
-    resistances = pump_resistances(sizer, sizes, typical)
+    resistances = pump_resistances(sizes, point)
 
     # D1P at half of the 1.2 V storage, 50 mV across, and D3N at three quarters
     slave = sizes["pump"]["d1p"]
@@ -55,9 +60,9 @@ def test_slave_resistance_by_hand(sizer):
     assert resistances["d3n"] == pytest.approx(0.05 / density / pass_device["w"], rel=1e-9)
 
 
-def test_power_by_hand(sizer, predicted):
+def test_power_by_hand(point, predicted):
     sizes = tomllib.loads(SIZES.read_text())
-    cell = predict(sizer, sizes_module.load(SIZES))
+    cell = predict(sizes_module.load(SIZES), point)
 
     # two comparators, and all eight gates switched from 1.2 V at 100 Hz
     capacitance = 0
@@ -67,21 +72,21 @@ def test_power_by_hand(sizer, predicted):
 
 
 @pytest.mark.parametrize("steep", ["d3n", "d4p"])
-def test_worst_position_is_the_greater_in_either_place(monkeypatch, sizer, steep):
+def test_worst_position_is_the_greater_in_either_place(monkeypatch, point, steep):
     resistances = dict.fromkeys(POSITIONS, 300.0)
     resistances[steep] = 500.0
-    monkeypatch.setattr(predict_module, "pump_resistances", lambda sizer, sizes, corner: resistances)
+    monkeypatch.setattr(predict_module, "pump_resistances", lambda sizes, point: resistances)
 
-    predicted = predict_pump(sizer, sizes_module.load(SIZES))
+    predicted = predict_pump(sizes_module.load(SIZES), point)
 
     assert predicted.worst == steep
     assert predicted.drops[steep] == pytest.approx(predicted.drops["d2n"] * 5 / 3, rel=1e-9)
 
 
-def test_flipped_stage_sign_moves_the_drop_past_the_factor(monkeypatch, sizer, predicted):
+def test_flipped_stage_sign_moves_the_drop_past_the_factor(monkeypatch, point, predicted):
     monkeypatch.setattr(stages, "open_circuit", lambda count, vpeak, drop: 2 * count * (vpeak + drop))
 
-    flipped = predict_pump(sizer, sizes_module.load(SIZES))
+    flipped = predict_pump(sizes_module.load(SIZES), point)
 
     assert flipped.drops[flipped.worst] / predicted.drops[predicted.worst] > 1.4
 
@@ -99,7 +104,8 @@ def simulated(drops, power_uw=0.17):
 
 def run_pump_check(capsys, monkeypatch, tmp_path, predicted, results):
     monkeypatch.setattr(check, "Sizer", lambda *arguments: None)
-    monkeypatch.setattr(check, "predict_pump", lambda sizer, sizes: predicted)
+    monkeypatch.setattr(check, "operating_point", lambda sizer, sizes: None)
+    monkeypatch.setattr(check, "predict_pump", lambda sizes, point: predicted)
     monkeypatch.setattr(check, "simulate", lambda bench, folder, spec, cells: results[bench])
     try:
         main(["--block", "pump", "--spec", str(SPEC), "--targets", str(TARGETS), "--sizes", str(SIZES),

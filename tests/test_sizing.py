@@ -6,11 +6,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rumpa import netlist, sizing, spice
+from rumpa import netlist, sizes as sizes_module, spice
 from rumpa.equations import comparator
 from rumpa.errors import RumpaError
-from rumpa.gmid.sweep import model_library
-from rumpa.sizing import Sizer, read_spec, read_targets, resistor_ohms, worst
+from rumpa.kit import model_library
+from rumpa.sizing import Sizer, worst
+from rumpa.sizing.inputs import read_spec, read_targets
+from rumpa.sizing.resistor import resistor_ohms
 from rumpa.sizing.__main__ import main
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -127,14 +129,14 @@ def test_leakage_just_past_its_bound_fails(tmp_path, sized):
     targets = read_targets(TARGETS)
     targets["pass"]["leakage_share"] = 0.999 * sizer.report["pass_leakage_share"]
     tight = Sizer(read_spec(SPEC), targets, TABLES, tmp_path)
-    tight.solves = sizer.solves
+    tight.ladder = sizer.ladder
 
     with pytest.raises(RumpaError, match="over the .* bound"):
         tight.size_pass()
 
     targets["pass"]["leakage_share"] = 1.001 * sizer.report["pass_leakage_share"]
     loose = Sizer(read_spec(SPEC), targets, TABLES, tmp_path)
-    loose.solves = sizer.solves
+    loose.ladder = sizer.ladder
     loose.size_pass()
 
 
@@ -146,7 +148,7 @@ def test_offset_target_just_under_every_candidate_fails(tmp_path, sized):
     targets["comparator"]["load_widths"] = [sizer.report["comparator_widths"]["load"]]
     targets["comparator"]["offset_sigma"] = 0.999 * chosen
     tight = Sizer(read_spec(SPEC), targets, TABLES, tmp_path)
-    tight.solves = sizer.solves
+    tight.ladder = sizer.ladder
     pass_device, resistance_width = tight.size_pass()
 
     with pytest.raises(RumpaError, match="meets the offset target"):
@@ -177,7 +179,7 @@ def release_by_ngspice(corner, sizes, folder):
     """The supply at which the committed wait flag falls through half of it, and the bias branch's
     current there, from a DC sweep of the bias branch and the wait devices."""
     devices = sizes["comparator"]
-    lines = ["* bias branch and wait flag", f".lib {model_library('sky130A')} {corner.table}", f".temp {corner.temp}",
+    lines = ["* bias branch and wait flag", f".lib {model_library()} {corner.table}", f".temp {corner.temp}",
              "vddc vddc 0 1.2",
              f"xbiasload pbias pbias vddc vddc {netlist.device(devices['bias_load'])}",
              f"xbias pbias nbias 0 {netlist.resistor(devices['bias'])}",
@@ -209,7 +211,7 @@ def test_release_point_against_ngspice(sized, tmp_path):
 def sized_wait(sizer, sizes, targets, folder):
     """The wait input sizing on the given targets, with the sized pass device and comparator."""
     other = Sizer(read_spec(SPEC), targets, TABLES, folder)
-    other.solves = sizer.solves
+    other.ladder = sizer.ladder
     other.size_pass()
     load_width = sizes["comparator"]["load"]["w"]
     resistance = other.bias_resistor(load_width)[1]
@@ -271,7 +273,7 @@ def test_wait_input_that_falls_on_leakage_is_refused(sized, tmp_path):
 def test_committed_sizes_are_the_sizers(sized, tmp_path):
     sizer, sizes = sized
     path = tmp_path / "sizes.toml"
-    sizing.write_sizes(path, sizes, sizer.report,
+    sizes_module.write_sizes(path, sizes, sizer.report,
                        ["signoff/active_diode.limits.toml", "design/targets.toml", "build/tables"])
 
     assert tomllib.loads(path.read_text()) == tomllib.loads((ROOT / "design" / "sizes.toml").read_text())

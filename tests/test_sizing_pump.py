@@ -7,8 +7,9 @@ import pandas
 import pytest
 
 from rumpa.errors import RumpaError
-from rumpa.sizes import GRID
-from rumpa.sizing import PUMP_POSITIONS, Sizer, lowest, nearest_edge, read_spec, read_targets, storage_levels
+from rumpa.kit import GRID
+from rumpa.sizing import Sizer, lowest, nearest_edge, storage_levels
+from rumpa.sizing.inputs import PUMP_POSITIONS, read_spec, read_targets
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "signoff" / "active_diode.limits.toml"

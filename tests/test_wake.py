@@ -74,7 +74,7 @@ def test_wake_against_hand_calculation(capsys, tmp_path):
     assert values["cycles_to_level"] == pytest.approx(2.5, rel=1e-6)
     # the pass device sees at most 1.2 V (its gate against VSS at the start), the storage 1.3 V
     assert values["device_max_v"] == pytest.approx(1.3, abs=1e-9)
-    # forward charge: trapezoids of 1 A over 2.5 cycles less the crossing, reverse by symmetry of the rest
+    # forward charge from trapezoids of 1 A over 2.5 cycles less the crossing, reverse by symmetry of the rest
     forward_charge = 2 * PERIOD + PERIOD / 2 * 0.5
     reverse_charge = PERIOD / 2 * 0.5 + PERIOD
     assert values["reverse_pct_d2p"] == pytest.approx(100 * reverse_charge / forward_charge, rel=1e-6)
@@ -186,7 +186,7 @@ def test_device_terminals_flatten_with_ngspice_names(tmp_path):
 
 
 def test_greatest_voltage_against_ngspice(tmp_path):
-    # a divider inside two levels of subcircuit: 1.5 V across the 2k and 3k resistors in series
+    # a divider inside two levels of subcircuit, with 1.5 V across the 2k and 3k resistors in series
     deck = tmp_path / "run.sp"
     deck.write_text(
         "* divider\n"

@@ -11,7 +11,7 @@ from pathlib import Path
 
 from rumpa.checks.layout_rules import read
 from rumpa.errors import RumpaError, command
-from rumpa.sizes import pdk_root
+from rumpa.kit import magic_file
 
 # Magic passes no arguments to a script, so the GDS and its top cell come from the environment.
 # antennacheck prints its violations only on the run after "antennacheck debug", which sets the flag
@@ -68,7 +68,7 @@ def tools():
     magic = shutil.which("magic")
     if magic is None:
         raise RumpaError("magic is not on PATH")
-    rcfile = pdk_root() / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    rcfile = magic_file("magicrc")
     if not rcfile.is_file():
         raise RumpaError(f"{rcfile}: the kit's Magic set-up is missing")
     return magic, rcfile

@@ -3,7 +3,7 @@ import re
 from functools import cache
 
 from rumpa.errors import RumpaError
-from rumpa.sizes import kit_file
+from rumpa.kit import kit_file
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19

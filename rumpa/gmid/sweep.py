@@ -10,21 +10,13 @@ import pandas
 
 from rumpa import gmid, spice
 from rumpa.errors import RumpaError, command
-from rumpa.sizes import pdk_root
+from rumpa.kit import model_library
 
 PARAMETERS = ("id", "gm", "gds", "gmbs", "vth", "cgg")
 
 
 def vgs_grid(stop=gmid.VGS_STOP, step=gmid.VGS_STEP):
     return np.round(np.arange(0, stop + step / 2, step), 6)
-
-
-def model_library(kit):
-    """The kit's combined ngspice library, which loads several times faster than its ngspice one."""
-    path = pdk_root() / kit / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not path.is_file():
-        raise RumpaError(f"no kit {kit} under PDK_ROOT ({path} is missing)")
-    return path
 
 
 def instance(index_l, index_b):

@@ -11,9 +11,9 @@ from rumpa.layout.primitives import Box, Figure, bound, dnw_switch, down, mos, n
 from rumpa.layout.routing import PIN_LENGTH, RISER, TRACK, edge_pin, ground_pin, join, tie, via
 from rumpa.layout.table import device
 
-# the routing channel between the comparator and the switch and driver, one riser a net; WAIT, which
-# enters the comparator under every other net, takes the first riser, so that its runs cross no other
-# riser and keep clear of OUT's
+# channel risers, one a net
+# WAIT enters the comparator under every other net and takes the first riser, so that its runs cross
+# no other riser and keep clear of OUT's.
 CHANNEL_NETS = ("WAIT", "A", "K", "G", "ON", "OUT", "VDDC")
 RISER_PITCH = nm(0.6)
 CHANNEL_MARGIN = nm(0.6)
@@ -29,7 +29,7 @@ def switch_n(table):
     sela = mos(**selector)
     selk = mos(**selector).mirrored()
 
-    # max selector: drains face each other on W, the gap between them over the pass drain
+    # selectors centred on the pass drain
     band = Figure()
     gap = nm(rules.DIFF_SPACE)
     middle = main.terminal("drain").center[0]
@@ -43,18 +43,18 @@ def switch_n(table):
     ptap_bottom, ptap_top = figure.terminals("well_tap")[:2]
     ntap_top = figure.terminals("nwell_tap")[1]
 
-    # W: selector drains to the n+ ring
+    # W to the n+ ring
     drains = bound([figure.terminal("sela.drain"), figure.terminal("selk.drain")])
     tie(figure, drains, ntap_top)
 
-    # A: source and both selector terminals to the p+ ring
+    # A to the p+ ring
     source = figure.terminal("pass.source")
     tie(figure, source, ptap_bottom)
     tie(figure, figure.terminal("sela.source"), ptap_top)
     tie(figure, figure.terminal("selk.gate"), ptap_top)
     edge_pin(figure, "met1", source, outline, "A")
 
-    # K: drain up to the selector source on met1, over to the selector gate on met2
+    # K up to the selectors
     drain = figure.terminal("pass.drain")
     selector_source = figure.terminal("selk.source")
     x = drain.center[0]
@@ -69,7 +69,7 @@ def switch_n(table):
     route = figure.place(wire("met2", [(x, climb.center[1]), (x, y), (level.x1, y)], nm(0.26)))
     edge_pin(figure, "met2", route.terminals("path")[-1], outline, "K")
 
-    # G
+    # G and VSS pins
     edge_pin(figure, "met1", figure.terminal("pass.gate"), outline, "G")
     ground_pin(figure)
     return figure
@@ -118,7 +118,7 @@ def active_diode(table):
     edge = sensor.terminal("outline")
     right = edge.x0 - 2 * CHANNEL_MARGIN - (len(CHANNEL_NETS) - 1) * RISER_PITCH
 
-    # switch at the bottom, driver above it and clear of the switch's deep n-well
+    # switch, driver above it
     switch = switch_n(table)
     outline = switch.mirrored().terminal("outline")
     switch = figure.instance(switch, "switch_n", right - outline.x1, edge.y0 - outline.y0, mirrored=True)
@@ -129,7 +129,7 @@ def active_diode(table):
                 switch.terminal("outline").y1 + nm(rules.DIFF_SPACE) - box.y0)
     gate_driver = figure.instance(gate_driver, "driver", right - box.x1, above)
 
-    # channel: each net from its port on the left to its entry on the comparator, G back to the switch
+    # each net across the channel
     starts = {name: via(figure, *pins[name].center, "met1", "met2").terminal("met2").center for name in ("A", "G")}
     rail = gate_driver.terminal("VDDC")
     lift = via(figure, rail.x1 - TRACK, rail.center[1], "met1", "met2").terminal("met2")
@@ -146,7 +146,7 @@ def active_diode(table):
     for index, name in enumerate(channel_order(runs)):
         join(figure, sources[name], ends[name], right + CHANNEL_MARGIN + index * RISER_PITCH)
 
-    # VSS: the driver's rail down to the switch's guard ring, and that ring to the comparator's
+    # VSS to both guard rings
     ring = switch.terminals("guard")
     rail = gate_driver.terminal("VSS")
     x = down((max(ring[1].x0, rail.x0) + min(ring[1].x1, rail.x1)) // 2)
@@ -158,7 +158,7 @@ def active_diode(table):
             for x in (ring[0].x1 - 2 * GUARD_TIE, low.x0 + GUARD_TIE)]
     figure.add("met1", bound(ties))
 
-    # pins on the left edge: the driver's INH and rails as they run, A, K and PH on met3 over the column
+    # pins on the left edge
     left = min(switch.terminal("outline").x0, gate_driver.terminal("outline").x0)
     for name, layer in (("INH", "met2"), ("VDDC", "met1"), ("VSS", "met1")):
         run = gate_driver.terminal(name)

@@ -76,7 +76,7 @@ def input_pair(anode, cathode, width):
     pitch = island.terminal("diffusion").width + nm(rules.DIFF_SPACE)
     total = sum(counts)
 
-    # rows nearest the width asked, each with a dummy gate at both ends
+    # rows nearest the width asked
     rows = min((count for count in range(1, total + 1) if total % count == 0),
                key=lambda count: abs((total // count + 1) * pitch + length - width))
     offset = pitch - COLUMN
@@ -88,7 +88,7 @@ def input_pair(anode, cathode, width):
             dummy = Box(x, y - nm(rules.POLY_ENDCAP), x + length, y + size + HEAD)
             figure.port("dummy", "poly", figure.add("poly", dummy))
 
-        # units, the anode drains joined to the gates
+        # units, anode ones diode-connected
         taps = {name: [] for name in PAIR_NETS}
         heads = []
         for column, kind in enumerate(kinds):
@@ -107,7 +107,7 @@ def input_pair(anode, cathode, width):
         units = bound(box for box in figure.boxes("diff") if box.y0 == y)
         figure.add("nsdm" if anode["kind"] == "n" else "psdm", units.grown(nm(rules.IMPLANT_ENCL_DIFF)))
 
-        # tracks
+        # met2 tracks
         middle = y + size // 2
         for index, name in enumerate(PAIR_NETS):
             level = down(middle + (index - 1) * TRACK_PITCH)
@@ -145,7 +145,7 @@ def load_row(load, bias_load):
     for column in (pair.terminal("column1"), alone.terminal("column0")):
         figure.port("VDDC", "met1", column)
 
-    # the bias load's drain on the gates
+    # bias load as a diode
     heads = bound([pair.terminal("gate0"), pair.terminal("gate1"), alone.terminal("gate0")])
     li = alone.terminal("li1")
     strip = figure.add("li1", Box(heads.x0, heads.y0, max(heads.x1, li.x1), heads.y1))
@@ -176,8 +176,8 @@ def loads(load, bias_load, hysteresis, wait, switch):
     space = nm(rules.DIFF_SPACE)
     low = space + max(low_row.terminal("diffusion").height, release.terminal("diffusion").height)
 
-    # the WAIT pad sits a track above HYS, so that WAIT may cross over the switch, and the lower load
-    # row clears it
+    # The WAIT pad sits a track above HYS so that WAIT can cross over the switch, and the lower load row
+    # rises to clear it.
     wait_level = strap + space + release.terminal("gate0").center[1] + TRACK_PITCH
     pad = via_size("met1", "met2")[1] // 2
     row_bottom = min(box.y0 for box in row.boxes("met1"))
@@ -186,14 +186,14 @@ def loads(load, bias_load, hysteresis, wait, switch):
     upper_y = middle_y + strap + space
     figure = Figure()
 
-    # taps
+    # n+ taps
     for y in (0, middle_y):
         placed = figure.place(tap("n", Box(0, y, width, y + strap)))
         metal = figure.place(via_stack(placed.terminal("li"), "li1", "met1", "x"))
         figure.port("tap", "met1", metal.terminal("met1"))
     low_tap, middle_tap = figure.terminals("tap")
 
-    # hysteresis and wait loads on one source, the switch beside them
+    # hysteresis row beside its switch
     low_x = width - low_row.terminal("diffusion").width
     release_x = low_x - space - release.terminal("diffusion").width
     if release_x < 0:
@@ -209,7 +209,7 @@ def loads(load, bias_load, hysteresis, wait, switch):
     figure.add("met1", Box(source.x0, low_tap.y0, source.x1, source.y1))
     strips = [figure.add("li1", bound([extra.terminal("gate0"), extra.terminal("gate1")]))]
 
-    # load rows, the upper one mirrored
+    # load rows, upper one mirrored
     rows = [figure.place(row, 0, lower_y, ports=False), figure.place(row.mirrored(), width, upper_y, ports=False)]
     for placed in rows:
         for name in ("load", "mirror", "bias_load"):
@@ -221,7 +221,7 @@ def loads(load, bias_load, hysteresis, wait, switch):
     for strip in strips:
         figure.port("strip", "li1", strip)
 
-    # mirror drains and the switch's drain on OUT, the load drains on gate tracks clear of OUT's
+    # OUT and gate tracks
     tracks = [("OUT", release.terminal("column0"), release.terminal("diffusion").center[1])]
     for placed in rows:
         middle = placed.terminal("span").center[1]
@@ -232,7 +232,7 @@ def loads(load, bias_load, hysteresis, wait, switch):
         end = column.center[0] + via_size("met1", "met2")[0] // 2
         figure.port(name, "met2", figure.add("met2", Box(0, level - TRACK // 2, end, level + TRACK // 2)))
 
-    # the switch's gate on HYS, the wait load's drain on WAIT
+    # HYS and WAIT pads
     x, y = release.terminal("gate0").center
     pad = via(figure, x, y, "li1", "met2", "x").terminal("met2")
     figure.port("HYS", "met2", figure.add("met2", Box(0, y - TRACK // 2, pad.x1, y + TRACK // 2)))
@@ -241,7 +241,7 @@ def loads(load, bias_load, hysteresis, wait, switch):
     figure.add("met1", between(drain, stack.terminal("met1")))
     figure.port("WAIT", "met2", stack.terminal("met2"))
 
-    # n-well
+    # n-well round the loads
     well = bound(figure.boxes("diff", "tap")).grown(nm(max(rules.NWELL_ENCL_PDIFF, rules.NWELL_ENCL_NTAP)))
     figure.port("nwell", "nwell", figure.add("nwell", well))
     return figure
@@ -273,7 +273,7 @@ def inputs(bias, wait, height):
         figure.port("bias_input", "poly", lower.terminal(f"poly{index}"))
     figure.port("wait_input", "poly", upper.terminal("poly0"))
 
-    # bias input as a diode, its sources and the wait input's on VSS
+    # bias diode and VSS sources
     heads = bound(lower.terminal(f"gate{index}") for index in range(count))
     strip = figure.add("li1", heads)
     for index in range(1, count, 2):
@@ -319,8 +319,8 @@ def comparator(table):
     upper = figure.place(upper, 0, base)
     right = max(box.x1 for box in figure.boxes("diff", "poly"))
 
-    # WAIT from the wait load's drain over to the wait input's and down, on along the guard ring's
-    # lower side once it is drawn, clear of every OUT track
+    # WAIT down to its input
+    # It runs clear of every OUT track and goes on along the guard ring once that is drawn.
     drain = block.terminal("WAIT")
     wait_x = drain.center[0]
     half = via_size("met1", "met2")[0] // 2
@@ -331,8 +331,9 @@ def comparator(table):
                            level + TRACK // 2))
     figure.add("met2", Box(wait_x - half, drain.center[1], wait_x + half, level))
 
-    # spines on the left, VDDC innermost as only the taps reach it on met1, the pair's gate outermost
-    # so that its strips pass under the others on li
+    # spines on the left
+    # VDDC is innermost as only the taps reach it on met1, and the pair's gate outermost so that its
+    # strips pass under the others on li.
     first = -(SPINE // 2 + nm(rules.M1_SPACE))
     spines = {name: first - index * SPINE_PITCH for index, name in enumerate(("VDDC", "OUT", "INK", "INA", "gate"))}
     reach = {}
@@ -355,8 +356,9 @@ def comparator(table):
         span = bound(boxes)
         figure.add("met1", Box(x - SPINE // 2, span.y0, x + SPINE // 2, span.y1))
 
-    # entries on met2, run out to the left edge once the guard ring is drawn: the first row's input
-    # tracks, the switch's OUT track, HYS, and VDDC at the middle tap, where no track runs
+    # met2 entries
+    # They run out to the left edge once the guard ring is drawn. VDDC enters at the middle tap, where
+    # no track runs.
     entries = {name: pair.terminal(name) for name in ("INA", "INK")}
     entries["OUT"] = upper.terminal("OUT")
     track = upper.terminal("HYS")
@@ -365,7 +367,7 @@ def comparator(table):
     stub = via(figure, spines["VDDC"], middle, "met1", "met2").terminal("met2")
     entries["VDDC"] = Box(stub.x0, middle - TRACK // 2, stub.x1, middle + TRACK // 2)
 
-    # bias spines on the right, nbias under pbias, on to the resistor's ends
+    # bias spines on the right
     x = right + SPINE_PITCH
     spans = {}
     for name, strips in (("nbias", [block.terminal("nbias")]),
@@ -375,8 +377,9 @@ def comparator(table):
             via(figure, x, strip.center[1], "li1", "met1", "x")
         spans[name] = [min(strip.center[1] for strip in strips), max(strip.center[1] for strip in strips)]
 
-    # bias resistor: as many runs as the devices' height holds, an even count, so that both heads
-    # face the spines
+    # bias resistor
+    # It takes as many runs as the devices' height holds, rounded down to an even count so that both
+    # heads face the spines.
     bias_width, bias_length = resistor_size(table, "comparator", "bias")
     bottom = min(box.y0 for box in figure.boxes("poly", "diff"))
     top = max(box.y1 for box in figure.boxes("poly", "diff"))
@@ -403,13 +406,14 @@ def comparator(table):
     guard = ring("p", inner)
     figure.place(guard, ports=False)
 
-    # the bias input's sources down to the ring on li
+    # bias sources to the ring
     ring_bottom = guard.terminal("li")
     for li in block.terminals("VSS"):
         figure.add("li1", Box(li.x0, ring_bottom.y1, li.x1, li.y0))
 
-    # WAIT along the ring's middle and up at the left end to an entry a track inside the ring, whose
-    # via in the channel then clears the cell's VSS tie along the rings
+    # WAIT along the ring
+    # It enters a track inside the ring so that its via in the channel clears the cell's VSS tie along
+    # the rings.
     level = ring_bottom.center[1]
     entry = inner.y0 + TRACK // 2 + nm(rules.M2_SPACE)
     x = spines["gate"]

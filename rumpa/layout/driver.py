@@ -8,8 +8,9 @@ from rumpa.layout.table import device
 COLUMN = 0.45
 WIRE = nm(rules.MCON + 2 * rules.M1_ENCL_MCON)
 
-# One diffusion per type and stage: the sizes entry, the gates' nets from the left, and the columns'
-# nets over the p-channel and the n-channel diffusion; "rail" is VDDC above and VSS below.
+# one diffusion per type and stage
+# Each stage gives its sizes entry, its gates' nets from the left and its columns' nets over the
+# p-channel and n-channel diffusions, where "rail" is VDDC above and VSS below.
 STAGES = (
     ("sense", ["OUT"], ["rail", "ON"], ["rail", "ON"]),
     ("logic", ["ON"], ["rail", "off"], ["rail", "off"]),
@@ -45,10 +46,9 @@ def driver(table):
         built.append((lower, upper, x, gates, lower_nets, upper_nets))
         x += lower.terminal("diffusion").width + nm(rules.DIFF_SPACE)
 
-    # levels from the n-channel row up: gate contacts and the WAIT track, the G wire a track pitch
-    # above it so that G's exit clears WAIT, the met2 tracks of ON and OUT. ON's track lies between
-    # G's and OUT's, and a free track below OUT's, so that the fast edge of G stays off the
-    # comparator's output and the swing of ON couples onto it little.
+    # WAIT leaves at the gate contacts and the G wire a track pitch above them, so that G's exit clears
+    # WAIT. ON's track lies between G's and OUT's with a free track below OUT's, so that the fast edge of
+    # G stays off the comparator's output and the swing of ON couples onto it little.
     head_level = nm(rules.POLY_LICON_TO_PDIFF + rules.LICON / 2)
     pad = via(Figure(), 0, 0, "li1", "met1").terminal("met1").height
     wire_level = head_level + max(up(pad // 2 + nm(rules.M1_SPACE) + WIRE // 2), TRACK + nm(rules.M2_SPACE))
@@ -57,7 +57,7 @@ def driver(table):
     lowest = min(min(box.y0 for box in upper.boxes("met1")) for _, upper, *_ in built)
     upper_bottom = up(wire_level + WIRE // 2 + nm(rules.M1_SPACE) - lowest)
 
-    # n-channel diffusions hanging from y = 0, p-channel ones on the same gates above the channel
+    # both rows on shared gates
     figure = Figure()
     columns, heads = {}, {}
     for lower, upper, x, gates, lower_nets, upper_nets in built:
@@ -94,7 +94,7 @@ def driver(table):
     well = bound(upper_diffs + [taps["VDDC"]]).grown(nm(max(rules.NWELL_ENCL_PDIFF, rules.NWELL_ENCL_NTAP)))
     figure.add("nwell", well)
 
-    # gate contacts, and each inverter's output on to the next gate
+    # gate contacts and inverter outputs
     stacks = {net: via(figure, box.center[0], box.center[1], "li1", "met2" if net in ("INH", "WAIT") else "met1")
               for net, box in heads.items()}
     for net in ("ON", "off", "gate_b"):
@@ -102,8 +102,8 @@ def driver(table):
         y = target.center[1]
         figure.add("met1", Box(min(source.x0, target.x0), y - WIRE // 2, max(source.x1, target.x1), y + WIRE // 2))
 
-    # G: the NOR's first n-channel drain and its p-channel drain over the channel on to the last
-    # inverters' first gate, and out; its other n-channel drain joins the p-channel one straight up
+    # G across the channel
+    # The NOR's second n-channel drain already joins the p-channel one straight up.
     lower_drain, upper_drain = columns[("n", "G")][0], columns[("p", "G")][0]
     target = stacks["G"].terminal("met1")
     riser = target.center[0]
@@ -113,14 +113,13 @@ def driver(table):
     figure.add("met1", Box(riser - WIRE // 2, target.y0, riser + WIRE // 2, wire_level + WIRE // 2))
     exits = {"G": via(figure, riser, wire_level, "met1", "met2").terminal("met2")}
 
-    # OUT from the sense gate's contact up over the channel
+    # OUT up over the channel
     target = stacks["OUT"].terminal("met1")
     riser = target.center[0]
     figure.add("met1", Box(riser - WIRE // 2, target.y0, riser + WIRE // 2, out_level))
     exits["OUT"] = via(figure, riser, out_level, "met1", "met2").terminal("met2")
 
-    # ON where the sense inverter's drains cross the channel, PH from the last n-channel drain, WAIT
-    # from its gate contact under G's wire
+    # ON, PH and WAIT exits
     column = columns[("n", "ON")][0]
     exits["ON"] = via(figure, column.center[0], on_level, "met1", "met2").terminal("met2")
     column = columns[("n", "PH")][0]

@@ -6,7 +6,7 @@ import gdstk
 from rumpa.errors import RumpaError
 from rumpa.layout import rules
 
-# Geometry is held in whole nanometres on the 5 nm grid and written in um; every shape is a rectangle.
+# Geometry is held in whole nanometres on the 5 nm grid and written in um. Every shape is a rectangle.
 GRID = round(rules.GRID * 1000)
 STACK = ("li1", "met1", "met2", "met3")
 
@@ -279,7 +279,7 @@ def mos(kind, flavour, w, l, fingers=1, gate_contacts="top", diffusion_contacts=
         for x in (-index * pitch, diff.x1 + index * pitch - length):
             figure.add("poly", Box(x, -nm(rules.POLY_ENDCAP), x + length, finger + nm(rules.POLY_ENDCAP)))
 
-    # gate contacts, li strip and met1 pad
+    # gate contacts, strip and pad
     pad_right = to_gate - mcon_side - gap
     pad_width = licon + 2 * mcon_end
     pads = []
@@ -312,7 +312,7 @@ def mos(kind, flavour, w, l, fingers=1, gate_contacts="top", diffusion_contacts=
                  for y in cut_array(li.height, licon, nm(rules.MCON_SPACE))]
         (sources if index % 2 == 0 else drains).append(bound(mcons).grown(mcon_side, mcon_end))
 
-    # straps
+    # source and drain straps
     strap = nm(0.3)
     source_top = min(box.y0 for box in sources + drains) - gap
     source = Box(sources[0].x0, source_top - strap, sources[-1].x1, source_top)
@@ -394,7 +394,7 @@ def fingers(kind, flavour, w, lengths, heads, column=None):
         if cuts:
             figure.add("npc", bound(cuts).grown(nm(rules.NPC_ENCL_LICON)))
 
-    # columns
+    # source and drain columns
     edge = nm(rules.DIFF_ENCL_LICON_ONE)
     cuts = cut_array(finger - 2 * edge, licon, nm(rules.LICON_SPACE))
     for index, x in enumerate(starts):
@@ -432,7 +432,7 @@ def resistor(length, width, runs):
     pitch = width + nm(rules.RES_SPACE)
 
     # Magic counts a corner square as half a square, near the 0.56 that it conducts as, where the
-    # centre line counts a whole one; the straight runs make up the rest of the length.
+    # centre line counts a whole one. The straight runs make up the rest of the length.
     need = length - (runs - 1) * pitch - 2 * (width - head)
     span = up(-(-need // runs))
     surplus = runs * span - need
@@ -445,7 +445,7 @@ def resistor(length, width, runs):
     right = width + span
     figure = Figure()
 
-    # runs, bends to the next run, and the heads of the first and last
+    # runs, bends and heads
     heads = []
     for index in range(runs):
         y = index * pitch
@@ -471,7 +471,7 @@ def resistor(length, width, runs):
     figure.port("start", "li1", heads[0])
     figure.port("end", "li1", heads[-1])
 
-    # implants
+    # resistor implants
     poly = figure.bbox("poly")
     figure.add("npc", poly.grown(nm(rules.NPC_ENCL_RES)))
     figure.add("psdm", poly.grown(nm(rules.PSDM_ENCL_RES)))

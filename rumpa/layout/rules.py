@@ -1,6 +1,6 @@
-# Values follow the kit's Magic tech file (full style) and KLayout deck, each with its rule number.
-GRID = 0.005
+from rumpa.kit import GRID
 
+# Values follow the kit's Magic tech file (full style) and KLayout deck, each with its rule number.
 LAYERS = {
     "dnwell": (64, 18),
     "nwell": (64, 20),

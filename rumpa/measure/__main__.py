@@ -14,8 +14,8 @@ BENCHES = {
     "steady": steady, "wake": wake,
 }
 
-# the cold-start and wake runs have no settle and windows, and their decks print their window, level and
-# capacitance scale
+# The cold-start and wake decks have no settle or windows and print their window, level and capacitance
+# scale instead.
 LOGS = {"coldstart": read_coldstart_log, "wake": read_coldstart_log}
 
 

@@ -7,7 +7,7 @@ from rumpa.errors import RumpaError
 NAMES = ("bench_period", "bench_settle", "bench_window")
 
 # The log gives the period to six significant digits, so the end of window 2 reckoned from it can
-# lie up to 5e-6 of the run past the last time point of a complete run; window 2 then ends there.
+# lie up to 5e-6 of the run past the last time point of a complete run, and window 2 then ends there.
 END_TOLERANCE = 1e-5
 
 

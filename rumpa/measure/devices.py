@@ -4,9 +4,7 @@ import numpy as np
 
 from rumpa.errors import RumpaError
 
-# terminal counts of the primitive elements, sources included for the benches' stand-ins; an instance
-# of a subcircuit that no netlist of the run defines is a kit device, whose nodes are all that come
-# before its subcircuit's name
+# terminal counts, with sources for the benches' stand-ins
 PRIMITIVE_NODES = {"m": 4, "r": 2, "c": 2, "d": 2, "v": 2, "i": 2, "b": 2}
 
 GROUND = "0"
@@ -100,6 +98,8 @@ def expand(words, prefix, nets, subcircuits, devices, stack):
     if len(positional) < 2:
         raise RumpaError(f"instance {name} names no nodes and subcircuit")
     cell, connections = positional[-1], positional[:-1]
+    # A subcircuit that no netlist of the run defines is a kit device, whose terminals are all the nodes
+    # before its name.
     if cell not in subcircuits:
         devices[name] = [node(net) for net in connections]
         return

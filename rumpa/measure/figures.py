@@ -9,10 +9,10 @@ from rumpa.measure.devices import device_terminals, greatest_voltage, netlist_fi
 from rumpa.measure.raw import read
 from rumpa.measure.waveform import cut, forward, integral, mean
 
-# Two windows of a run that still settles with time constant tau differ by the remaining error times
-# (1 - a) / a, with a = exp(-window / tau). The limit on their spread therefore tightens as the windows
-# shorten, so that the remaining error stays what 1% allows for two windows of 40 cycles (DR-25). The
-# slowest storage charge of the pump's steady bench fell with 42 cycles.
+# Two windows of a run still settling with time constant tau differ by the remaining error times
+# (1 - a) / a, with a = exp(-window / tau), so the spread limit tightens for shorter windows to hold the
+# remaining error to what 1% allows at 40 cycles (DR-25). The slowest storage charge of the pump's
+# steady bench fell with tau = 42 cycles.
 AGREEMENT_PCT = 1.0
 AGREEMENT_WINDOW = 40
 SETTLING_CYCLES = 42
@@ -21,13 +21,13 @@ SETTLING_CYCLES = 42
 LOW = 0.3
 HIGH = 0.7
 
-# the pass gate is on above half of its supply
+# gate on above half supply
 GATE_ON = 0.5
 
 VSS = "0"
 
-# well junctions as (name, p side, n side); the extracted netlist has no well diodes, so their bias
-# comes from node voltages
+# well junctions as (name, p side, n side)
+# The extracted netlist has no well diodes, so each junction's bias comes from its node voltages.
 JUNCTIONS = (
     ("d4n_pwell", VSS, "xdut.xd4n.xswitch.w"),
     ("d4n_dnw", VSS, "xdut.xd4n.xswitch.w"),
@@ -157,7 +157,7 @@ def coldstart(directory, bench):
     waves = read(path, list(dict.fromkeys(nodes)))
     waves[VSS] = np.zeros_like(waves["time"])
 
-    # storage level and start time, within the window
+    # storage level and start time
     time, storage = waves["time"], waves["vst"]
     end = bench.cycles * bench.period
     reached = np.flatnonzero(storage >= bench.level)
@@ -189,7 +189,7 @@ def wake(directory, bench):
     waves[VSS] = np.zeros_like(waves["time"])
     time, storage = waves["time"], waves["vst"]
 
-    # level and cycles, within the window
+    # cycles to the level
     end = bench.cycles * bench.period
     reached = np.flatnonzero(storage >= bench.level)
     passed = crossing(time, storage, reached[0], bench.level) if len(reached) else None
@@ -204,7 +204,7 @@ def wake(directory, bench):
     if passed is not None:
         figures["cycles_to_level"] = passed / bench.period
 
-    # each position over the whole run, then the worst
+    # each position, then the worst
     reverses = {}
     for name in devices(path, waves):
         charge, _ = forward(time, waves[f"i_{name}"], waves[f"vf_{name}"])
@@ -279,12 +279,12 @@ def power(directory, bench):
     active = read(active_path, ["istore", "pvddc"])
     quiet = read(quiet_path, ["istore", "pvddc"])
 
-    # active
+    # active power
     storage, storage_spread = storage_charge(active_path, active, bench)
     start, _, end = span(active_path, active["time"], bench)
     active_power = mean(active["time"], active["pvddc"], start, end)
 
-    # quiescent
+    # quiescent power
     supplied = quiet["pvddc"] + quiet["pstore"] if "pstore" in quiet else quiet["pvddc"]
     start, middle, end = span(quiet_path, quiet["time"], bench)
     first = mean(quiet["time"], supplied, start, middle)

@@ -18,7 +18,8 @@ def read(path, required):
     if not path.is_file():
         raise RumpaError(f"{path}: no such raw file")
 
-    # spicelib logs a warning on a garbled file before it raises; keep it off stderr, which carries the one-line message
+    # spicelib warns on a garbled file before it raises, so its logger is silenced to leave stderr the
+    # one-line message.
     logging.getLogger("spicelib").setLevel(logging.CRITICAL)
     try:
         # plot and vectors

@@ -4,7 +4,7 @@ import re
 
 import jinja2
 
-from rumpa import sizes as sizes_module
+from rumpa import kit, sizes as sizes_module
 from rumpa.errors import RumpaError
 
 CELLS = ("switch_n", "switch_p", "active_diode", "pump")
@@ -33,7 +33,7 @@ def resistor(entry):
 
 def kit_models():
     """Names of the subcircuits that the kit's ngspice library defines."""
-    library = sizes_module.pdk_root() / "sky130A" / "libs.tech" / "combined"
+    library = kit.tech_folder("combined")
     files = sorted(library.glob("continuous/models_*.spice")) + sorted(library.glob("rescap/*.spice"))
     if not files:
         raise RumpaError(f"{library}: no model files; the kit's ngspice library is missing")

@@ -1,17 +1,16 @@
 import math
-import re
-import tomllib
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq
 
-from rumpa import gmid
 from rumpa.equations import comparator, stages
 from rumpa.errors import RumpaError
 from rumpa.gmid.lookup import load as load_table
-from rumpa.sizes import GRID, kit_file
+from rumpa.kit import GRID
+from rumpa.sizing.inputs import PUMP_POSITIONS, SENSED
+from rumpa.sizing.ladder import Ladder
+from rumpa.sizing.resistor import resistor_length, resistor_ohms
 
 # the pass device's on-resistance is read at this drain voltage, the lowest of the tables and
 # near the 25 mV that it carries at its peak
@@ -19,148 +18,6 @@ ON_VOLTAGE = 0.05
 
 # the diode-connected bias devices sit near this drain voltage, which is on the tables' grid
 DIODE_VOLTAGE = 0.45
-
-# the pump's slave switches, and for each phase the active diode that senses it with its gate drive
-# as a share of the storage
-PUMP_POSITIONS = ("d2n", "d1n", "d1p", "d2p", "d3p", "d4p")
-SENSED = {"b": ("d4n", 1.0), "t": ("d3n", 0.75)}
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    table: str
-    temp: float
-
-
-@dataclass(frozen=True)
-class Spec:
-    vpeak: float
-    storage: float
-    drop_limit: float
-    corners: tuple
-
-
-def read_toml(path, what):
-    try:
-        return tomllib.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise RumpaError(f"{path}: no such {what}") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise RumpaError(f"{path}: the {what} is not valid TOML ({error})") from None
-
-
-def read_spec(path):
-    """The drop row's operating point and the corners, from the locked specification of the cell."""
-    table = read_toml(path, "specification")
-    rows = [row for row in table.get("spec", []) if isinstance(row, dict) and row.get("name") == "forward_drop"]
-    if len(rows) != 1:
-        raise RumpaError(f"{path}: the specification needs one forward_drop row, not {len(rows)}")
-    row = rows[0]
-    point = row.get("at", {})
-    try:
-        vpeak, storage, limit = float(point["vpeak"]), float(point["vdd"]), float(row["max"]) / 1000
-    except (KeyError, TypeError, ValueError):
-        raise RumpaError(f"{path}: the forward_drop row needs a max and at = {{vpeak, vdd}} as single numbers") from None
-
-    corners = []
-    for entry in table.get("corner", []):
-        process, temp = entry.get("process"), entry.get("temp")
-        if process not in gmid.CORNERS:
-            raise RumpaError(f"{path}: corner {entry.get('name')} has process {process!r}, which the tables lack")
-        if temp != gmid.CORNERS[process]:
-            raise RumpaError(f"{path}: corner {entry.get('name')} is at {temp} C, the tables of {process} at "
-                             f"{gmid.CORNERS[process]} C")
-        corners.append(Corner(entry["name"], process, float(temp)))
-    if not corners:
-        raise RumpaError(f"{path}: the specification names no corner")
-    return Spec(vpeak, storage, limit, tuple(corners))
-
-
-def design_options(parser):
-    """The inputs that every sizing command reads."""
-    parser.add_argument("--spec", default="signoff/active_diode.limits.toml")
-    parser.add_argument("--targets", default="design/targets.toml")
-    parser.add_argument("--tables", default="build/tables")
-
-
-def read_targets(path):
-    targets = read_toml(path, "design targets")
-    for section in ("pump", "pass", "selector", "comparator", "driver", "switch_p", "startup", "pump_switches"):
-        if not isinstance(targets.get(section), dict):
-            raise RumpaError(f"{path}: the design targets need a [{section}] table")
-    check_pump_switches(path, targets["pump_switches"])
-    check_startup(path, targets["startup"])
-    return targets
-
-
-def number(item):
-    return isinstance(item, (int, float)) and not isinstance(item, bool) and math.isfinite(item)
-
-
-def check_pump_switches(path, switches):
-    """Fails unless [pump_switches] holds the band of each phase, the storage range, the wake supplies,
-    the bounds, the lengths and every slave position."""
-    where = f"{path}: [pump_switches]"
-    known = {"band", "storage_range", "wake_supplies", "leakage_share", "finger_width", "lengths", *PUMP_POSITIONS}
-    unknown = sorted(set(switches) - known)
-    if unknown:
-        raise RumpaError(f"{where}: unknown entries {', '.join(unknown)}")
-    bands = switches.get("band")
-    if not (isinstance(bands, dict) and set(bands) == set(SENSED)):
-        raise RumpaError(f"{where}: band must give each phase ({', '.join(SENSED)}) its edges, not {bands!r}")
-    for phase, band in bands.items():
-        if not (isinstance(band, list) and len(band) == 2 and all(map(number, band)) and 0 < band[0] < band[1]):
-            raise RumpaError(f"{where}: band of phase {phase} must be two positive numbers, the lower first, "
-                             f"not {band!r}")
-    storage = switches.get("storage_range")
-    if not (isinstance(storage, list) and len(storage) == 2 and all(map(number, storage))
-            and 0 < storage[0] <= storage[1]):
-        raise RumpaError(f"{where}: storage_range must be two positive voltages, the lower first, not {storage!r}")
-    wake = switches.get("wake_supplies")
-    if not (isinstance(wake, list) and wake and all(number(supply) and supply > 0 for supply in wake)):
-        raise RumpaError(f"{where}: wake_supplies must be a list of positive voltages, not {wake!r}")
-    for key in ("leakage_share", "finger_width"):
-        if not (number(switches.get(key)) and switches[key] > 0):
-            raise RumpaError(f"{where}: {key} must be a positive number, not {switches.get(key)!r}")
-    lengths = switches.get("lengths")
-    if not (isinstance(lengths, list) and lengths and all(number(length) and length in gmid.LENGTHS
-                                                          for length in lengths)):
-        raise RumpaError(f"{where}: lengths must be a list of the tables' lengths "
-                         f"({', '.join(map(str, gmid.LENGTHS))} um), not {lengths!r}")
-
-    for name in PUMP_POSITIONS:
-        entry = switches.get(name)
-        if not isinstance(entry, dict):
-            raise RumpaError(f"{where}: no {name} = {{phase, drive, models, idles}}")
-        if entry.get("phase") not in SENSED:
-            raise RumpaError(f"{where}: {name} has phase {entry.get('phase')!r}, not one of {', '.join(SENSED)}")
-        drive = entry.get("drive")
-        if not (number(drive) and 0 < drive <= 1):
-            raise RumpaError(f"{where}: {name} has drive {drive!r}, not a share of the storage over 0 and up to 1")
-        models = entry.get("models")
-        if not (isinstance(models, list) and models and all(model in gmid.DEVICES for model in models)):
-            raise RumpaError(f"{where}: {name} has models {models!r}, not a list of {', '.join(gmid.DEVICES)}")
-        if not isinstance(entry.get("idles"), bool):
-            raise RumpaError(f"{where}: {name} has idles {entry.get('idles')!r}, not true or false")
-        unknown = sorted(set(entry) - {"phase", "drive", "models", "idles"})
-        if unknown:
-            raise RumpaError(f"{where}: {name} has unknown entries {', '.join(unknown)}")
-
-
-def check_startup(path, startup):
-    """Fails unless [startup] holds the forward voltage, the resistance target and a model for each type."""
-    where = f"{path}: [startup]"
-    unknown = sorted(set(startup) - {"forward", "resistance", "nmos", "pmos"})
-    if unknown:
-        raise RumpaError(f"{where}: unknown entries {', '.join(unknown)}")
-    for key in ("forward", "resistance"):
-        if not (number(startup.get(key)) and startup[key] > 0):
-            raise RumpaError(f"{where}: {key} must be a positive number, not {startup.get(key)!r}")
-    for kind in ("nmos", "pmos"):
-        model = startup.get(kind)
-        if not (isinstance(model, str) and model in gmid.DEVICES and model.startswith(kind[0])):
-            raise RumpaError(f"{where}: {kind} must name one of the tables' {kind[0]}fet devices, not {model!r}")
 
 
 def worst(values):
@@ -202,34 +59,6 @@ def snap(value, step=GRID):
     return math.ceil(value / step - 1e-9) * step
 
 
-def sheet_resistance():
-    """The high-sheet poly resistance per square at the nominal corner, from the kit."""
-    path, text = kit_file("continuous/parameters_res_nom.spice", "resistor parameters")
-    match = re.search(r"sw_sky130_fd_pr__res_xhigh_po_rs\s*=\s*\{?\s*([0-9.]+(?:[eE][-+]?[0-9]+)?)", text)
-    if not match:
-        raise RumpaError(f"{path}: no sheet resistance of res_xhigh_po")
-    return float(match.group(1))
-
-
-def effective_width(width):
-    """Width of a high-sheet poly body as the kit's model takes it: 56 nm narrower, and narrower again
-    below 0.69 um, where current crowds."""
-    return width - 0.056 - 0.0672 * max(0.69 - width, 0.0)
-
-
-def head_resistance(width):
-    return 188.2 / (effective_width(width) + 1.41)
-
-
-def resistor_ohms(length, width):
-    """A high-sheet poly resistor's value, body and both heads, at the nominal corner."""
-    return sheet_resistance() * (length - 0.0592) / effective_width(width) + 2 * head_resistance(width)
-
-
-def resistor_length(resistance, width):
-    return (resistance - 2 * head_resistance(width)) * effective_width(width) / sheet_resistance() + 0.0592
-
-
 class Sizer:
     """Sizes the active-diode cell at the drop row's operating point, each device at its worst corner."""
 
@@ -246,7 +75,9 @@ class Sizer:
             for model in models:
                 self.tables[(model, corner.table)] = load_table(tables, model, corner.table)
         self.report = {"worst_corner": {}}
-        self.solves = {}
+        pump = targets["pump"]
+        self.ladder = Ladder(spec.vpeak, spec.storage, self.work, pump["source_resistance"], pump["capacitance"],
+                             1 / pump["frequency"])
         self.unit_shares = {}
 
     def table(self, model, corner):
@@ -259,13 +90,7 @@ class Sizer:
         return fast
 
     def solve(self, switch):
-        switch = round(switch, 3)
-        if switch not in self.solves:
-            pump = self.targets["pump"]
-            self.solves[switch] = stages.solve(self.spec.vpeak, self.spec.storage, switch,
-                                               self.work / f"solve_{switch:.3f}", source=pump["source_resistance"],
-                                               capacitance=pump["capacitance"], period=1 / pump["frequency"])
-        return self.solves[switch]
+        return self.ladder.solve(switch)
 
     # pass device
 
@@ -697,26 +522,3 @@ class Sizer:
             "pump": pump,
             "startup": startup,
         }
-
-
-def value(item):
-    if isinstance(item, str):
-        return f'"{item}"'
-    if isinstance(item, bool):
-        return "true" if item else "false"
-    if isinstance(item, int):
-        return str(item)
-    return f"{item:.6g}" if abs(item) < 1e-3 else f"{round(item, 6)}"
-
-
-def write_sizes(path, sizes, report, sources):
-    lines = [f"# Generated by rumpa.sizing from {', '.join(sources)}; edit the targets, not this file.",
-             "# Widths are the total over all fingers, in um; corner is the one each device was sized at.", ""]
-    for cell, devices in sizes.items():
-        for name, device in devices.items():
-            lines.append(f"[{cell}.{name}]")
-            lines += [f"{key} = {value(item)}" for key, item in device.items()]
-            lines.append("")
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines))

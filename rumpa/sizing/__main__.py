@@ -2,7 +2,9 @@ import argparse
 import tempfile
 
 from rumpa.errors import command
-from rumpa.sizing import Sizer, design_options, read_spec, read_targets, write_sizes
+from rumpa.sizes import write_sizes
+from rumpa.sizing import Sizer
+from rumpa.sizing.inputs import design_options, read_spec, read_targets
 
 
 @command

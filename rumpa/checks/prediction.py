@@ -5,12 +5,15 @@ from pathlib import Path
 
 from rumpa import sizes as sizes_module
 from rumpa import spice
+from rumpa.equations import stages
 from rumpa.errors import RumpaError, command
-from rumpa.gmid.sweep import model_library
+from rumpa.kit import model_library
 from rumpa.measure.bench import read_log
 from rumpa.measure.figures import conduction, power, steady
-from rumpa.sizing import Sizer, design_options, read_spec, read_targets
-from rumpa.sizing.predict import predict, predict_pump
+from rumpa.sizing import Sizer
+from rumpa.sizing.inputs import PUMP_POSITIONS, design_options, read_spec, read_targets
+from rumpa.sizing.predict import Point, predict, predict_pump
+from rumpa.sizing.resistor import resistor_ohms
 
 FACTOR = 1.4
 ROOT = Path(__file__).resolve().parents[2]
@@ -29,12 +32,31 @@ def simulate(bench, folder, spec, cells):
     """Run one of the benches at tt and the drop row's point on the committed schematics."""
     typical = next(corner for corner in spec.corners if corner.table == "tt")
     names, measure = BENCHES[bench]
-    lines = [f"* {bench} bench for the prediction check", f".lib {model_library('sky130A')} tt", f".temp {typical.temp}",
+    lines = [f"* {bench} bench for the prediction check", f".lib {model_library()} tt", f".temp {typical.temp}",
              f".param vdd={spec.storage} vpeak={spec.vpeak}"]
     lines += [f".include {Path(cells) / name}.spice" for name in names]
     lines += [f".include {ROOT / 'benches' / bench}.sp", ".end", ""]
     spice.run(folder, "run", "\n".join(lines), minutes=30, init=[f"setcs sourcepath = ( $sourcepath '{ROOT}' )"])
     return measure(folder, read_log(folder / "run.log"))
+
+
+def operating_point(sizer, sizes):
+    """The drop row's point at tt, with the bias current of the sized comparator, from the sizer's
+    models."""
+    spec, targets = sizer.spec, sizer.targets
+    typical = next(corner for corner in spec.corners if corner.table == "tt")
+    comparator = sizes["comparator"]
+    resistor = comparator["bias"]
+    bias = sizer.bias_current(typical, spec.storage, comparator["load"]["w"], resistor_ohms(resistor["l"], resistor["w"]))
+    models = {device["model"] for devices in sizes.values() for device in devices.values()} - {"res_xhigh_po"}
+    return Point(
+        vpeak=spec.vpeak, storage=spec.storage,
+        stages=stages.stage_count(targets["pump"]["storage"], spec.vpeak, targets["pass"]["peak_drop"]),
+        frequency=targets["pump"]["frequency"],
+        drives={name: targets["pump_switches"][name]["drive"] for name in PUMP_POSITIONS},
+        tables={model: sizer.table(model, typical) for model in models},
+        solve=sizer.ladder.solve, bias=bias,
+    )
 
 
 def figure(results, name, bench):
@@ -53,7 +75,7 @@ def compare(name, predicted, simulated, unit):
 
 @command
 def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="python -m rumpa.sizing.check",
+    parser = argparse.ArgumentParser(prog="python -m rumpa.checks.prediction",
                                      description="Compare the sizer's predictions with ngspice on the schematic.")
     design_options(parser)
     parser.add_argument("--block", choices=("cell", "pump"), default="cell")
@@ -67,7 +89,7 @@ def main(arguments=None):
     sizes = sizes_module.load(options.sizes)
     estimate = predict if options.block == "cell" else predict_pump
     with tempfile.TemporaryDirectory() as work:
-        predicted = estimate(Sizer(spec, targets, options.tables, work), sizes)
+        predicted = estimate(sizes, operating_point(Sizer(spec, targets, options.tables, work), sizes))
 
     # the cell's benches, or the pump's
     work = Path(options.work).resolve() / options.block
