@@ -207,10 +207,9 @@ Time table
 Every bench run records its analysis time with ``rusage time`` at the end of its deck, and
 ``python -m rumpa.measure.times build/signoff/active_diode build/signoff/pump`` adds them up by
 bench and fault. ngspice reports elapsed time there, which equals the run's processor time only while
-the run has a core to itself. The figures below come from ``signoff run signoff/active_diode.toml``
-and then ``signoff run signoff/pump.toml`` at this change on an eight-core machine with nothing else
-running, so that each run had its own core. Recount the table whenever a bench, row or fault is
-added.
+the run has a core to itself. The figures below come from ``make test`` at bf59c35 held to six cores
+(``taskset -c 2-7``), with each run on a core of its own and lighter work on the other two. Recount
+the table whenever a bench, row or fault is added.
 
 .. list-table:: Sign-off runs, processor seconds on one core
    :header-rows: 1
@@ -222,104 +221,102 @@ added.
      - Seconds
      - Longest run
    * - cell
-     - ``conduction``, 220 and 400 mV at 1.2 V, every corner
-     - 6
-     - 75
-     - 29
-     - 6
-   * - cell
-     - ``conduction``, 40 mismatch samples at tt, 220 mV, 1.2 V
-     - 40
-     - 75
-     - 183
-     - 6
-   * - cell
-     - ``conduction``, 40 samples at tt, 220 mV, 1.5 V, windows of 40
-     - 40
-     - 115
-     - 238
-     - 7
-   * - cell
-     - ``conduction``, 400 mV at 1.2 V, windows of 40, every corner
-     - 3
-     - 115
-     - 14
-     - 5
-   * - cell
-     - ``conduction``, VDDC 0.6, 0.7 and 0.8 V, long pre-charge, every corner
-     - 9
-     - 210
-     - 80
+     - ``conduction``, every row and sample of the cell (220 and 400 mV at 1.2 V, 40 samples at 1.2 and at 1.5 V, windows of 40 at 400 mV, VDDC 0.6 to 0.8 V)
+     - 98
+     - 75 to 210
+     - 595
      - 13
    * - cell
      - ``conduction_d3n``, ``ceiling``, ``power``
      - 12
      - 75, 90, 2 x 115
-     - 75
+     - 76
      - 10
    * - cell
      - ``offset``, 40 samples
      - 40
      - one 100 ms ramp
-     - 180
-     - 7
+     - 168
+     - 5
    * - cell
      - faults ``pass_shrunk``, ``comparator_swapped`` and its two companions
      - 15
      - as their rows
-     - 56
+     - 60
      - 6
    * - pump
-     - ``steady``, 220 and 400 mV at 1.2 V, every corner
-     - 6
-     - 85
-     - 442
-     - 178
+     - ``steady``, 220 and 400 mV at 1.2 V, every corner, and ``forward_drop_tt``
+     - 7
+     - 85, 180
+     - 521
+     - 171
    * - pump
      - ``steady``, 10 mismatch samples at tt, 220 mV, 1.2 V
      - 10
      - 85
-     - 423
-     - 50
+     - 527
+     - 69
    * - pump
      - ``steady``, 220, 350 and 400 mV at 1.5 V, every corner
      - 9
      - 85
-     - 618
-     - 177
+     - 624
+     - 184
    * - pump
      - ``steady``, 400 mV at 1.65 V, every corner
      - 3
      - 85
-     - 210
+     - 203
+     - 106
+   * - pump
+     - ``steady``, VDDC 0.6 to 0.8 V where the comparators decide, long pre-charge
+     - 4
+     - 200
+     - 623
+     - 214
+   * - pump
+     - ``phases``, VDDC 0.6 to 0.8 V where the comparators wait
+     - 5
      - 105
+     - 253
+     - 68
    * - pump
      - ``power``, 220 and 400 mV at 1.5 V, every corner
      - 6
      - 2 x 85
-     - 519
-     - 185
+     - 529
+     - 196
    * - pump
      - ``coldstart``, 220 and 350 mV, every corner
      - 6
      - 26 to 200
-     - 285
-     - 58
+     - 362
+     - 85
+   * - pump
+     - ``wake``, 220 and 350 mV, every corner
+     - 6
+     - 15 to 200
+     - 1026
+     - 256
+   * - pump
+     - faults ``slave_shrunk`` and ``comparator_swapped``
+     - 2
+     - as their rows
+     - 108
+     - 71
    * - all
      -
-     - 205
+     - 223
      -
-     - 3351
-     - 185
+     - 5677
+     - 256
 
-The two sign-off runs took 17.2 and 41.6 processor minutes as ``time`` counts them, DRC, LVS,
-extraction and the post scripts included. The cell runs on its own RC netlist (``doc/active_diode.rst``,
-RC extraction), which costs it 855 s of analysis against 526 s on the capacitance-only extraction. A
-steady run of the pump takes 78 to 178 s at ss_cold against 35 to 64 s at the other corners. The
-same sign-off at 39fe15e with today's lock took 19.4 and 155 processor minutes. There the cold-start
-run at ff_hot and 350 mV alone took 1731 s, the steady run at ss_cold, 400 mV and 1.65 V took about
-29 minutes, nearly all of it in its pre-charge at a tenth of the capacitance, and the steady run at
-tt, 400 mV and 1.65 V gave no value.
+The same run took 6332 processor seconds in all as ``time`` counts them, the virtual environment,
+tables, unit tests, prediction, layout and antenna checks, DRC, LVS, extraction and the post scripts
+included, and 1475 s on the six cores. The wake bench, at the tighter tolerance that its device
+voltage needs (``doc/cold_start.rst``, Wake bench), is the largest new cost. The pump's prediction
+check adds two runs of about 60 s, and again under the ``stage_sign`` fault. At 32b8657 the two
+sign-off runs took 17.2 and 41.6 processor minutes, and at 39fe15e with today's lock 19.4 and 155.
 
 The pump has no layout yet. On its extracted netlist each run will cost what its schematic run costs
 times the ratio that the cell shows, 1.6 times on the project's RC netlist of the nets in series with

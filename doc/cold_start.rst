@@ -267,7 +267,7 @@ long pre-charge and windows of 40 cycles, since a ladder near its release settle
 wait, a share would compare leakage with a forward charge near zero, so the rows ``wake_waiting``
 (ss_cold) and ``wake_waiting_tt`` (0.6 and 0.7 V) count the cycles of 80 in which either phase turns
 on, ``driven_cycles`` of ``rumpa.measure phases``, against a limit of none. The figures below come
-from ``signoff run signoff/pump.toml`` of this change on the schematic.
+from ``make test`` at bf59c35 on the schematic.
 
 .. list-table:: Held supplies at 220 mV, schematic
    :header-rows: 1
@@ -315,7 +315,7 @@ the run's own deck and the netlist it includes, so it serves the extracted netli
 on a node that the raw file lacks, a netlist it cannot read, and a run that ended early short of the
 level.
 
-.. list-table:: Wake bench, schematic, ``signoff run signoff/pump.toml`` of this change
+.. list-table:: Wake bench, schematic, ``make test`` at bf59c35
    :header-rows: 1
 
    * - Corner, start
@@ -329,36 +329,36 @@ level.
      - 220 mV
      - 0.691 V
      - not reached
-     - 26.4% (D3P)
-     - 0.83 V
-     - 58.2 mV
+     - 36.2% (D3P)
+     - 0.84 V
+     - 58.1 mV
    * - tt, 0.70 V
      - 350 mV
      - 1.200 V
      - 21.2
      - 14.9% (D4P)
-     - 1.48 V
-     - 91.1 mV
+     - 1.50 V
+     - 91.0 mV
    * - ss_cold, 1.00 V
      - 220 mV
      - 0.991 V
      - not reached
      - no forward charge to speak of
-     - 1.09 V
-     - 42.0 mV
+     - 1.32 V
+     - 41.4 mV
    * - ss_cold, 1.00 V
      - 350 mV
      - 0.991 V
      - not reached
      - no forward charge to speak of
-     - 1.25 V
-     - 77.7 mV
+     - 1.33 V
+     - 77.6 mV
    * - ff_hot, 0.43 V
      - 220 mV
      - 1.200 V
      - 64.7
-     - 25.0% (D4P)
-     - 1.33 V
+     - 24.9% (D4P)
+     - 1.42 V
      - 36.7 mV
    * - ff_hot, 0.43 V
      - 350 mV
@@ -381,4 +381,5 @@ between the comparator's hysteresis load and its release device in D4N swung to 
 1e-4, and again with ``vntol`` at 1e-7 as well, read 1.39 V with the same cycles to 1.2 V (14.72)
 and worst reverse share (17.95%), so the spike was the integration's and the bench runs at 1e-4
 (``signoff sim signoff/pump.toml wake --schematic --samples 0 --corner ff_hot --at vstart=0.43
---at vpeak=0.35`` on copies of the deck with each option). The table gives the figures at 1e-4.
+--at vpeak=0.35`` on copies of the deck with each option). The table gives the figures at 1e-4, at
+which the six wake runs took 1026 s of analysis against 507 s at 1e-3 in an earlier sign-off run.

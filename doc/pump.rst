@@ -306,15 +306,18 @@ aimed at a one-point project row where it fails at every point, so that it runs 
        99.59 mV against 27.62 mV, a factor of 3.61)
    * - ``slave_shrunk``
      - shrinks the D1N slave tenfold on its way out of the sizer
-     - ``spec:forward_drop_tt``, the drop row at tt (D1N's drop 126 mV in ``signoff sim`` of a patched copy)
+     - ``spec:forward_drop_tt``, the drop row at tt (D1N's drop 124.6 mV in ``signoff sim`` of a
+       patched copy with the row's counts)
    * - ``comparator_swapped``
      - swaps the comparators' inputs in the active-diode template, in both cells of the pump
      - ``spec:reverse_charge_tt_400mv``, the reverse row at tt and 400 mV, where the storage gives
        charge back
 
-Under ``slave_shrunk`` the ladder settles too slowly for the short form, whose two windows then
-disagree, so the run gives no value and a fault check counts no failure from it. ``forward_drop_tt``
-therefore has a pre-charge of 120 cycles at a third of the capacitance and a settle of 20 cycles. The
+Under ``slave_shrunk`` the ladder settles too slowly for the short form. Its two windows disagreed
+by 0.95% against the 0.383% allowed, and with a pre-charge of 120 cycles at a third of the
+capacitance and a settle of 20 cycles by 0.497% in ``make test`` at bf59c35, so the run gave no value
+and a fault check counts no failure from it. ``forward_drop_tt`` therefore runs the long form, a
+pre-charge of 80 cycles at a tenth of the capacitance, a settle of 40 and windows of 40. The
 power half of the prediction does not move under ``stage_sign``, since the storage is held, and that
 miss stands on ``signoff/pending`` as ``rumpa:prediction_power``.
 
