@@ -106,6 +106,80 @@ Each NMOS slave has its p-well on its anode and the two-transistor selector of `
 deep n-well. Each PMOS slave has its n-well on its cathode. A slave's start-up device shares its well
 and has its gate on the same terminal as its body.
 
+Storage clamp
+-------------
+
+The clamp, ``cells/clamp.spice``, hangs on ``VDDC`` between ``VDDC`` and ``VSS``, so in the
+application, where ``VDDC`` is joined to ``VSTORE``, it holds the storage, and in the benches that
+hold ``VDDC`` apart its current counts with the control's. A divider of high-sheet poly from
+``VDDC`` to ``VSS``, 40 Mohm end to end, gives two taps about 0.40 of ``VDDC``. The upper tap drives
+a regular-Vt NMOS and the lower one an LVT NMOS of the same size, which form a differential pair with
+a PMOS mirror load and a tail whose gate is on the lower tap. The pair balances where the taps differ
+by the gate-voltage difference of the two flavours at equal current, near 0.12 V, which moves far
+less over the corners than either threshold. Above that point an inverter turns on the shunt, an
+nfet_01v8 of 4 / 0.5 um from ``VDDC`` to ``VSS``, which sinks the pump's whole output.
+
+.. list-table:: Clamp devices, ``design/sizes.toml``
+   :header-rows: 1
+
+   * - Device
+     - Model
+     - W / L (um)
+   * - divider ``top``, ``middle``, ``bottom``
+     - res_xhigh_po
+     - 0.35 / 3059.235, 389.27, 1974.625
+   * - pair ``high``, ``low``
+     - nfet_01v8, nfet_01v8_lvt
+     - 10 / 4 each
+   * - ``tail``
+     - nfet_01v8
+     - 0.42 / 8
+   * - ``mirror``
+     - pfet_01v8
+     - 2 / 4, twice
+   * - inverter
+     - pfet_01v8, nfet_01v8
+     - 1 / 1 each
+   * - ``shunt``
+     - nfet_01v8
+     - 4 / 0.5
+
+``rumpa.sizing.clamp`` fixes the devices from ``design/targets.toml`` and moves the gap between the
+taps until the clamp sinks 3 uA at 1.635 V at tt, by a DC sweep of the netlisted clamp in ngspice at
+each step. It then fails unless the knee stays under 1.69 V at every corner, which leaves the largest
+drop at 400 mV, about 0.11 V, under the 1.8 V device limit, and the clamp draws no more than its
+80 nA share of the power budget at 1.5 V at every corner.
+
+.. list-table:: Knee and current at 1.5 V, the sizer's sweeps of ``make design`` at this change
+   :header-rows: 1
+
+   * - Corner
+     - Knee, 3 uA (V)
+     - Current at 1.5 V (nA)
+   * - tt
+     - 1.635
+     - 50.1
+   * - ss_cold
+     - 1.667
+     - 39.2
+   * - ff_hot
+     - 1.654
+     - 78.1
+
+The current at 1.5 V is the divider's 37.5 nA and the tail's, which follows the lower tap's
+subthreshold current and is largest at ff_hot. The knee moves 2 mV between 1 uA and 30 uA, so the
+storage settles within a few millivolts of it whatever the pump delivers.
+
+The clamp bench, ``benches/clamp.sp`` with ``rumpa.measure clamp``, releases the storage from the
+ideal-switch levels of 1.5 V at 400 mV with ``VDDC`` on the storage. It fails unless the storage stays
+within 1 mV of its final level over both windows, and prints ``vstore_max_v``, ``vstore_final_v``,
+``device_max_v`` and every position's reverse share over the windows. It is not in the sign-off yet.
+Released from those levels, the ladder is far from its 400 mV steady state, and D4N turns on and off
+tens of times at the end of each of its phases (Phase-end chatter), so a cycle took 49 s at tt at the
+default tolerance, and at the 1e-4 that device voltages need ngspice stopped with "timestep too small"
+3.4 ms into the run. The rows ``storage_clamp`` and ``device_voltage`` therefore stand on
+``signoff/pending``.
+
 Steady bench
 ------------
 

@@ -364,8 +364,8 @@ def drop_line(start):
     (in_section('d1n = { phase = "t", drive = 0.5', 'd1n = { phase = "t", drive = 1.5'), "d1n has drive"),
     (in_section('"pfet_01v8", "nfet_01v8_lvt"]', '"pfet_nokit", "nfet_01v8_lvt"]'), "d1p has models"),
     (in_section("idles = true }", 'idles = "yes" }'), "d3p has idles"),
-    (lambda text: text + 'd5p = { phase = "t", drive = 1.0, models = ["pfet_01v8"], idles = true }\n',
-     "unknown entries d5p"),
+    (in_section('d4p = { phase = "t"', 'd5p = { phase = "t", drive = 1.0, models = ["pfet_01v8"], idles = true }\n'
+                'd4p = { phase = "t"'), "unknown entries d5p"),
     (lambda text: text + "d6p = { phase =\n", "not valid TOML"),
 ])
 def test_bad_pump_switches_fail(tmp_path, edit, message):

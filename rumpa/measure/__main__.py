@@ -6,12 +6,12 @@ from pathlib import Path
 from rumpa.errors import RumpaError, command
 from rumpa.measure.bench import read_log
 from rumpa.measure.figures import (
-    ceiling, coldstart, conduction, phases, power, read_coldstart_log, steady, wake,
+    ceiling, clamp, coldstart, conduction, phases, power, read_coldstart_log, steady, wake,
 )
 
 BENCHES = {
-    "ceiling": ceiling, "coldstart": coldstart, "conduction": conduction, "phases": phases, "power": power,
-    "steady": steady, "wake": wake,
+    "ceiling": ceiling, "clamp": clamp, "coldstart": coldstart, "conduction": conduction, "phases": phases,
+    "power": power, "steady": steady, "wake": wake,
 }
 
 # The cold-start and wake decks have no settle or windows and print their window, level and capacitance

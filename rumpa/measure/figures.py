@@ -223,6 +223,46 @@ def wake(directory, bench):
     return figures
 
 
+# the storage must stay this close to its final level over both windows
+SETTLED_V = 1e-3
+
+
+def clamp(directory, bench):
+    """The greatest storage voltage and the greatest voltage across any device over the run, and each
+    position's reverse charge over both windows as a share of its forward charge, with the storage
+    released into the clamp. The storage must lie within SETTLED_V of its final level over both windows."""
+    path = directory / "clamp.raw"
+    waves = read(path, ["vst"])
+    start, _, end = span(path, waves["time"], bench)
+    time, storage = waves["time"], waves["vst"]
+
+    # settled at the knee
+    _, (held,) = cut(time, [storage], start, end)
+    final = float(held[-1])
+    drift = float(np.max(np.abs(held - final)))
+    if drift > SETTLED_V:
+        raise RumpaError(f"{path}: the storage moves {1000 * drift:.3g} mV from its final {final:.6g} V over both "
+                         f"windows, more than {1000 * SETTLED_V:g} mV; the bench has not settled")
+    figures = {"vstore_final_v": final, "vstore_max_v": float(np.max(storage))}
+
+    # each position over both windows, then the worst
+    reverses = {}
+    for name in devices(path, waves):
+        window_time, (current, voltage) = cut(time, [waves[f"i_{name}"], waves[f"vf_{name}"]], start, end)
+        charge, _ = forward(window_time, current, voltage)
+        if charge <= 0:
+            raise RumpaError(f"{path}: device {name} carries no forward charge over the windows")
+        reverse, _ = forward(window_time, -current, voltage)
+        reverses[f"reverse_pct_{name}"] = 100 * reverse / charge
+    figures |= reverses
+    figures["reverse_pct"] = max(reverses.values())
+
+    # devices
+    terminals = device_terminals(netlist_files(directory), "xdut")
+    figures["device_max_v"], _ = greatest_voltage(terminals, waves, path)
+    return figures
+
+
 def crossing(time, wave, index, level):
     """The time at which a piecewise-linear wave first reaches the level, given the index of its first
     point at or above it."""

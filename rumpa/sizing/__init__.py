@@ -8,6 +8,7 @@ from rumpa.equations import comparator, stages
 from rumpa.errors import RumpaError
 from rumpa.gmid.lookup import load as load_table
 from rumpa.kit import GRID
+from rumpa.sizing.clamp import size_clamp
 from rumpa.sizing.inputs import PUMP_POSITIONS, SENSED
 from rumpa.sizing.ladder import Ladder
 from rumpa.sizing.resistor import resistor_length, resistor_ohms
@@ -513,6 +514,7 @@ class Sizer:
         pump = self.size_pump(pass_device)
         startup = self.size_startups(pump)
         comparator_sizes = self.size_comparator(pass_device["w"], resistance_widths)
+        clamp, self.report["clamp"] = size_clamp(self.spec, self.targets["clamp"], self.work / "clamp")
         selector = self.targets["selector"]
         return {
             "switch_n": {"pass": pass_device, "selector": dict(selector)},
@@ -521,4 +523,5 @@ class Sizer:
             "driver": {name: dict(device) for name, device in self.targets["driver"].items()},
             "pump": pump,
             "startup": startup,
+            "clamp": clamp,
         }

@@ -72,11 +72,12 @@ def design_options(parser):
 
 def read_targets(path):
     targets = read_toml(path, "design targets")
-    for section in ("pump", "pass", "selector", "comparator", "driver", "switch_p", "startup", "pump_switches"):
+    for section in ("pump", "pass", "selector", "comparator", "driver", "switch_p", "startup", "pump_switches", "clamp"):
         if not isinstance(targets.get(section), dict):
             raise RumpaError(f"{path}: the design targets need a [{section}] table")
     check_pump_switches(path, targets["pump_switches"])
     check_startup(path, targets["startup"])
+    check_clamp(path, targets["clamp"])
     return targets
 
 
@@ -132,6 +133,33 @@ def check_pump_switches(path, switches):
         unknown = sorted(set(entry) - {"phase", "drive", "models", "idles"})
         if unknown:
             raise RumpaError(f"{where}: {name} has unknown entries {', '.join(unknown)}")
+
+
+CLAMP_NUMBERS = ("knee", "knee_current", "knee_tolerance", "knee_max", "idle_supply", "idle_current", "divider",
+                 "common", "resistor_width")
+CLAMP_DEVICES = ("high", "low", "tail", "mirror", "inverter_p", "inverter_n", "shunt")
+
+
+def check_clamp(path, clamp):
+    """Fails unless [clamp] holds its knee, bounds, divider, starting gaps and a model and size for each device."""
+    where = f"{path}: [clamp]"
+    unknown = sorted(set(clamp) - {*CLAMP_NUMBERS, *CLAMP_DEVICES, "gap_start"})
+    if unknown:
+        raise RumpaError(f"{where}: unknown entries {', '.join(unknown)}")
+    for key in CLAMP_NUMBERS:
+        if not (number(clamp.get(key)) and clamp[key] > 0):
+            raise RumpaError(f"{where}: {key} must be a positive number, not {clamp.get(key)!r}")
+    if not clamp["knee"] < clamp["knee_max"]:
+        raise RumpaError(f"{where}: knee {clamp['knee']} must lie under knee_max {clamp['knee_max']}")
+    gaps = clamp.get("gap_start")
+    if not (isinstance(gaps, list) and len(gaps) == 2 and all(number(gap) and gap > 0 for gap in gaps)
+            and gaps[0] != gaps[1]):
+        raise RumpaError(f"{where}: gap_start must be two different positive shares, not {gaps!r}")
+    for name in CLAMP_DEVICES:
+        device = clamp.get(name)
+        if not (isinstance(device, dict) and device.get("model") in gmid.DEVICES
+                and all(number(device.get(key)) and device[key] > 0 for key in ("w", "l"))):
+            raise RumpaError(f"{where}: {name} must be {{model, w, l}} with a model of the tables, not {device!r}")
 
 
 def check_startup(path, startup):

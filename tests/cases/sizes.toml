@@ -166,3 +166,53 @@ model = "pfet_01v8_lvt"
 w = 700.0
 l = 4.0
 fingers = 140
+
+[clamp.high]
+model = "nfet_01v8"
+w = 10.0
+l = 4.0
+
+[clamp.low]
+model = "nfet_01v8_lvt"
+w = 10.0
+l = 4.0
+
+[clamp.tail]
+model = "nfet_01v8"
+w = 0.42
+l = 8.0
+
+[clamp.mirror]
+model = "pfet_01v8"
+w = 2.0
+l = 4.0
+
+[clamp.inverter_p]
+model = "pfet_01v8"
+w = 1.0
+l = 1.0
+
+[clamp.inverter_n]
+model = "nfet_01v8"
+w = 1.0
+l = 1.0
+
+[clamp.shunt]
+model = "nfet_01v8"
+w = 4.0
+l = 0.5
+
+[clamp.top]
+model = "res_xhigh_po"
+w = 0.35
+l = 3059.235
+
+[clamp.middle]
+model = "res_xhigh_po"
+w = 0.35
+l = 389.27
+
+[clamp.bottom]
+model = "res_xhigh_po"
+w = 0.35
+l = 1974.625
