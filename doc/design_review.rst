@@ -267,7 +267,7 @@ Pump findings away from the sign-off points
 -------------------------------------------
 
 Runs of the pump schematic at held supplies, storage levels and inputs outside its first rows, and
-a review of the plan's changes for the band and cold start.
+a review of the architecture's changes for the band and cold start.
 
 .. list-table::
    :header-rows: 1

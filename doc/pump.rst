@@ -344,7 +344,8 @@ Prediction and planted faults
 ``make check-prediction-pump`` predicts the drop of every position at the drop row's point and tt,
 each position's on-resistance at its own gate drive from the tables times the ladder's current
 moment, with equation (1) fed the mean of the eight drops. It predicts the active power as the two
-comparators' bias power and the gate charge of all eight pass devices at 100 Hz. It runs the steady
+comparators' bias power, the gate charge of all eight pass devices at 100 Hz and the clamp's divider
+current. It runs the steady
 and power benches at the same point and holds the worst predicted drop and the power each within a
 factor of 1.4 of ngspice's.
 
@@ -360,9 +361,9 @@ factor of 1.4 of ngspice's.
      - 27.62 mV
      - 1.187
    * - active power
-     - 0.1661 uW
-     - 0.1732 uW
-     - 1.043
+     - 0.2021 uW
+     - 0.2105 uW
+     - 1.042
 
 Each fault is a patch under ``tests/faults/`` that the sign-off applies to a copy of the project,
 aimed at a one-point project row where it fails at every point, so that it runs one simulation

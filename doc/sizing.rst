@@ -135,7 +135,7 @@ the 40 um inputs that it asks for cost 84 um2 more gate than it saves.
 
 The offset bench over 40 samples at tt and 1.5 V gave a sigma of 0.521 mV against the 0.530 mV
 predicted at 1.2 V (``signoff sim signoff/active_diode.toml offset --schematic --samples 40``). The
-delay error is checked only against its formula worked by hand
+delay error is checked only against a hand calculation of its formula
 (``tests/test_equations.py::test_ramp_delay_error_by_hand``), and no test or check compares it with a
 simulated delay.
 
