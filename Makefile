@@ -2,6 +2,7 @@ PYTHON := .venv/bin/python
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
 BLOCKS := active_diode pump
+SLAVES := build/gds/slave_d2n.gds build/gds/slave_d2p.gds build/gds/slave_d4p.gds
 
 .PHONY: all venv tables sizes design netlists layouts lef extract views margins check-prediction check-prediction-cell check-prediction-pump check-layout-rules check-antennas signoff test unit clean
 
@@ -42,10 +43,10 @@ check-prediction-pump: tables
 	$(PYTHON) -m rumpa.checks.prediction --block pump
 
 check-layout-rules: layouts
-	$(PYTHON) -m rumpa.checks.layout_rules build/gds/active_diode.gds build/gds/switch_p.gds
+	$(PYTHON) -m rumpa.checks.layout_rules build/gds/active_diode.gds build/gds/switch_p.gds $(SLAVES)
 
 check-antennas: layouts
-	$(PYTHON) -m rumpa.checks.antenna build/gds/switch_n.gds build/gds/switch_p.gds build/gds/active_diode.gds
+	$(PYTHON) -m rumpa.checks.antenna build/gds/switch_n.gds build/gds/switch_p.gds build/gds/active_diode.gds $(SLAVES)
 
 layouts: venv
 	$(PYTHON) -m rumpa.layout --out build/gds

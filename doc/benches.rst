@@ -325,8 +325,52 @@ against 206 s for the same six runs). The pump's 2496 s on the schematic would s
 4000 s, some 67 processor minutes, on a netlist reduced the same way, and some 200 on ``signoff``'s
 own. The estimate leaves out what the wiring capacitance adds over the schematic, which the cell has
 no schematic-only run to show. The pump layout should therefore start from the same reduction, the wiring resistance of the
-eight pass devices' terminals and the capacitance of all nets. The test extraction of one slave with
-its start-up device is not made yet, since no slave is drawn.
+eight pass devices' terminals and the capacitance of all nets.
+
+The test extraction of one slave by that method, ``python -m rumpa.layout.extract
+build/gds/slave_d2n.gds --cell slave_d2n --ports "A K G VSS" --nets "A K"``, shows that it cannot
+serve the pump as it stands. A start-up device's source and drain are its pass device's ``A`` and
+``K``, so a reduction by net keeps the wiring of every start-up finger.
+
+.. list-table:: Reduced RC netlists, resistance of ``A`` and ``K``
+   :header-rows: 1
+
+   * - Cell
+     - Resistors
+     - Capacitors
+     - Devices
+     - Nodes
+   * - ``active_diode``
+     - 401
+     - 424
+     - 53
+     - 288
+   * - ``slave_d2n``
+     - 3257
+     - 2344
+     - 198
+     - 2439
+   * - ``slave_d2p``
+     - 7175
+     - 4416
+     - 141
+     - 4823
+   * - ``slave_d4p``
+     - 7236
+     - 4453
+     - 140
+     - 4861
+
+A half-wave rectifier deck at tt, the 220 mV 100 Hz source through 250 ohm into ``A``, 10 uF and
+10 kohm on ``K``, 100 ms at a 20 us step, took about 5200 time points on each netlist. On the RC
+netlist of ``slave_d2n``, its gate pulsed to 0.9 V over the positive half-waves, ngspice spent 45.3 s
+of analysis, against 0.12 s on its schematic and 4.2 s on its 198 fingers as separate devices with
+ideal wiring. ``slave_d2p`` with its gate on its cathode, the start-up device alone conducting, took
+36.3 s against 0.13 s. A slave's netlist so costs 7 to 9 ms at each time point. If the cost adds up
+over the six slaves, they alone would add about 50 ms to each time point of a pump run, some 30 s to a
+cycle of 600 points (``doc/pump.rst``, Phase-end chatter), and more where the larger pass devices of
+D1N, D1P and D3P add fingers. The pump's reduction therefore has to keep the start-up devices'
+wiring out of the resistance extraction.
 
 CI on two cores
 ~~~~~~~~~~~~~~~

@@ -180,6 +180,59 @@ default tolerance, and at the 1e-4 that device voltages need ngspice stopped wit
 3.4 ms into the run. The rows ``storage_clamp`` and ``device_voltage`` therefore stand on
 ``signoff/pending``.
 
+Slave layout
+------------
+
+``python -m rumpa.layout`` draws the slaves of D2N, D2P and D4P as ``slave_d2n``, ``slave_d2p`` and
+``slave_d4p`` from ``[pump.NAME]`` and ``[startup.NAME]`` (``slave`` in ``rumpa/layout/cells.py``).
+Each slave lies in its own deep n-well with the rings of ``switch_n`` or ``switch_p``, and its
+start-up device shares the pass device's well. The start-up device keeps its sized fingers and is
+folded into the fewest odd number of rows that keeps the middle of every row within the 15 um
+latch-up reach of the tap ring at its ends (LU.2, LU.3). The pass device takes one more row on top.
+Neighbouring rows are turned against each other so that they share a drain or a source strap, and
+the pass device's drain faces the top start-up row's. A met1 spine on the left joins the start-up
+gates and sources, one on the right joins every drain, and met2 carries the pass source over the pass
+gate to the left spine. An NMOS slave's selector sits above the right spine and takes its top as the
+cathode. Pins ``A``, ``K``, ``G`` and ``VSS`` are labelled on metal in the top cell, ``A`` and ``K``
+at the pass device.
+
+The pass devices of D1N, D1P and D3P, 18, 54 and 44 fingers, are longer than one row, and the
+generator refuses them until it folds the pass device as well.
+
+.. list-table:: Slaves drawn, ``make layouts`` and ``signoff run signoff/slaves.toml --only drc,lvs``
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+     - Start-up rows
+   * - ``slave_d2n``
+     - 32.4 by 41.6
+     - 1349.2
+     - 5, of 39 or 38 fingers
+   * - ``slave_d2p``
+     - 29.7 by 142.7
+     - 4233.9
+     - 23, of 6 or 5 fingers
+   * - ``slave_d4p``
+     - 29.7 by 142.9
+     - 4239.7
+     - 23, of 6 or 5 fingers
+
+``signoff/slaves.toml`` checks the three cells against their subcircuits in ``cells/pump.spice``:
+the kit's KLayout deck and Magic's full rules find no violation, and LVS matches every device with
+its size. ``make check-layout-rules`` and ``make check-antennas`` pass on them. The layout rule
+script counts one pass device in each deep n-well, since the start-up device's gate is on its own
+source and so it is no pass device by the script's rule.
+
+The wiring adds resistance in series with the pass device. At tt, with ``G`` at 0.9 V, ``A`` at 0 V
+and ``K`` at -10 mV, the reduced RC netlist of ``slave_d2n`` (``doc/benches.rst``, Time table)
+conducts 19.3 uA, the same fingers with ideal wiring 22.8 uA and the schematic 23.5 uA, that is
+518 ohm against 439 and 425. From pin ``A`` to either pass finger's source the netlist holds 95 ohm,
+most of it in Magic's two links from the outer source column to the finger, 180 and 75 ohm, and from
+``K`` to the shared drain 33 ohm. With the gate at 0 V the start-up device alone conducts within 2% of
+its ideal wiring.
+
 Steady bench
 ------------
 

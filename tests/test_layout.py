@@ -7,7 +7,7 @@ import klayout.db as kdb
 import pytest
 
 from rumpa import sizes
-from rumpa.checks.layout_rules import Device, Extraction, read
+from rumpa.checks.layout_rules import Device, Extraction, check, read
 from rumpa.errors import RumpaError
 from rumpa.layout import cells, comparator, driver, rules
 from rumpa.layout.__main__ import main
@@ -16,6 +16,7 @@ from rumpa.layout.primitives import Box, Figure, dnw_switch, mos, nm, pin, resis
 CASES = Path(__file__).parent / "cases"
 LAYOUT = CASES / "sizes_layout.toml"
 PORTS = {"A", "K", "VDDC", "VSS", "PH", "INH"}
+SLAVE_CELLS = [f"slave_{name}" for name in cells.SLAVES]
 
 
 def region(figure, *layers):
@@ -249,12 +250,23 @@ def test_dnw_switch_p_is_one_well():
     assert dnwell.contains(figure.terminal("pass.diffusion"))
 
 
+def test_dnw_switch_puts_a_device_beside_the_pass_device_in_its_well():
+    beside = mos("p", "lvt", 10.0, 4.0, 2).moved(0, nm(8.0))
+    figure = dnw_switch(mos("p", "lvt", 4.0, 0.35, 2), "p", beside=beside)
+    assert region(figure, "nwell").count() == 1
+    bottom, top, left, right = figure.terminals("nwell_tap")
+    for name in ("pass.diffusion", "start.diffusion"):
+        diffusion = figure.terminal(name)
+        assert figure.terminal("dnwell").contains(diffusion)
+        assert left.x1 < diffusion.x0 and diffusion.x1 < right.x0 and bottom.y1 < diffusion.y0 and diffusion.y1 < top.y0
+
+
 # cells
 
 def test_cells_build_from_a_sizes_file(tmp_path):
     paths = cells.build(LAYOUT, tmp_path)
-    assert [path.name for path in paths] == ["switch_n.gds", "switch_p.gds", "active_diode.gds"]
-    for path in paths[:2]:
+    assert [path.stem for path in paths] == ["switch_n", "switch_p", "active_diode", *SLAVE_CELLS]
+    for path in (path for path in paths if path.stem != "active_diode"):
         library = gdstk.read_gds(path)
         (top,) = library.top_level()
         assert top.name == path.stem
@@ -585,6 +597,51 @@ def test_wait_keeps_clear_of_the_comparator_output(extracted):
     assert (wait["met1"] & output["met2"]).is_empty() and (wait["met2"] & output["met1"]).is_empty()
 
 
+# slaves
+
+@pytest.mark.parametrize("name, kind, body", [("d2n", "NISO", "A"), ("d2p", "PMOS", "K"), ("d4p", "PMOS", "K")])
+def test_slave_well_holds_its_pass_and_start_up_devices(name, kind, body, tmp_path):
+    table = small_table()
+    path = cells.write(cells.slave(table, name), f"slave_{name}", tmp_path)
+    extraction = Extraction(*read(path))
+    devices = extraction.devices()
+    main = only(devices, kind, G="G")
+    start = only(devices, kind, G=body)
+    for device, size in ((main, table["pump"][name]), (start, table["startup"][name])):
+        assert device.channel == {"A", "K"} and device.nets["B"] == body
+        assert device.width == pytest.approx(size["w"])
+    (well,) = extraction.regions["dnwell"].merged().each()
+    assert all(well.inside(device.position) for device in devices)
+    assert len(devices) == (4 if kind == "NISO" else 2)
+    assert not check(path).violations
+
+
+def test_start_up_device_folds_into_rows_within_latch_up_reach_of_the_ring():
+    table = small_table()
+    table["startup"]["d2p"].update(w=682.945, fingers=137)
+    figure = cells.slave(table, "d2p")
+    gates = [as_box(gate.bbox()) for gate in (region(figure, "poly") & region(figure, "diff")).each()]
+    starts = [gate for gate in gates if gate.width == nm(4.0)]
+    assert len(starts) == 137 and {gate.height for gate in starts} == {nm(4.985)}
+    assert len(rows_of(starts)) % 2 == 1
+    _, _, left, right = figure.terminals("nwell_tap")
+    middle = (left.x1 + right.x0) // 2
+    for box in figure.boxes("diff"):
+        x = min(max(middle, box.x0), box.x1)
+        assert min(x - left.x1, right.x0 - x) <= nm(rules.LATCHUP_REACH)
+
+
+@pytest.mark.parametrize("entry, change, says", [
+    ("pump", {"w": 80.0, "l": 2.0, "fingers": 16}, "one row"),
+    ("startup", {"model": "nfet_01v8"}, "same type and flavour"),
+])
+def test_slave_refuses_what_it_cannot_draw(entry, change, says):
+    table = small_table()
+    table[entry]["d2n"].update(change)
+    with pytest.raises(RumpaError, match=says):
+        cells.slave(table, "d2n")
+
+
 # command
 
 @pytest.mark.parametrize("case, says", [
@@ -603,7 +660,8 @@ def test_command_refuses_bad_sizes(case, says, tmp_path, capsys):
 
 def test_command_writes_the_cells(tmp_path, capsys):
     main(["--sizes", str(LAYOUT), "--out", str(tmp_path)])
-    assert sorted(path.name for path in tmp_path.iterdir()) == ["active_diode.gds", "switch_n.gds", "switch_p.gds"]
+    names = sorted(path.stem for path in tmp_path.iterdir())
+    assert names == sorted(["active_diode", "switch_n", "switch_p", *SLAVE_CELLS])
 
 
 def test_module_runs_as_a_command(tmp_path):

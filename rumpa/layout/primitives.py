@@ -644,15 +644,17 @@ def band_lift(band, hole, ptap):
     return up(max(floor - bottom for bottom, floor in floors))
 
 
-def dnw_switch(device, kind, band=None):
+def dnw_switch(device, kind, band=None, beside=None):
     """A pass device in its own deep n-well, with a p+ guard ring on the substrate around it all.
 
     kind "n": the device sits in an isolated p-well with a p+ tap ring, inside an n-well ring with an
     n+ tap ring; `band`, a figure of p-channel devices drawn where they go across, is lifted into
     the n-well ring above the hole.
     kind "p": the device sits in an n-well over the deep n-well, inside an n+ tap ring.
-    Ports: the device's under pass., the band's as they are, well_tap (li of the p+ ring, kind n),
-    nwell_tap (li of the n+ ring), guard (li of the guard ring), hole (kind n), dnwell, nwell, outline.
+    `beside`, a figure drawn in the device's coordinates, shares the device's well and rings.
+    Ports: the device's under pass., those of `beside` under start., the band's as they are, well_tap
+    (li of the p+ ring, kind n), nwell_tap (li of the n+ ring), guard (li of the guard ring), hole
+    (kind n), dnwell, nwell, outline.
     """
     if kind not in ("n", "p"):
         raise RumpaError(f"dnw_switch kind must be n or p, not {kind!r}")
@@ -660,8 +662,10 @@ def dnw_switch(device, kind, band=None):
         raise RumpaError("only an n-channel switch has an n-well band")
     figure = Figure()
     figure.place(device, name="pass")
+    if beside is not None:
+        figure.place(beside, name="start")
     width = ring_width()
-    inner = tap_clearance(device)
+    inner = tap_clearance(figure)
 
     if kind == "p":
         ntap = ring("n", inner, width)

@@ -65,6 +65,7 @@ LICON_TO_GATE = 0.055  # licon.11
 POLY_LICON_TO_PDIFF = 0.235  # licon.9 with psd.5a
 POLY_LICON_TO_DIFF = 0.19  # licon.14
 NPC_ENCL_LICON = 0.1  # licon.15
+NPC_SPACE = 0.27  # npc.2
 
 # high-sheet poly resistor, whose bends turn at right angles only (x.2)
 RES_WIDTH = 0.35  # poly.1a for p+ poly

@@ -1,6 +1,7 @@
 # Sizes for the layout tests: the small switches, and a comparator and driver sized apart from the
 # design so that the generators are seen to follow the file (an input pair of 2 um units, shorter
-# loads, a narrower bias input, a longer wait input, a shorter bias resistor).
+# loads, a narrower bias input, a longer wait input, a shorter bias resistor). The slaves are small,
+# and the start-up devices of D2P and D4P still fold into three rows.
 
 [switch_n.pass]
 model = "nfet_01v8_lvt"
@@ -98,3 +99,39 @@ l = 0.35
 model = "pfet_01v8"
 w = 2.0
 l = 0.35
+
+[pump.d2n]
+model = "nfet_01v8_lvt"
+w = 2.0
+l = 0.35
+fingers = 1
+
+[pump.d2p]
+model = "pfet_01v8_lvt"
+w = 4.0
+l = 0.35
+fingers = 2
+
+[pump.d4p]
+model = "pfet_01v8_lvt"
+w = 3.0
+l = 0.5
+fingers = 1
+
+[startup.d2n]
+model = "nfet_01v8_lvt"
+w = 24.0
+l = 0.35
+fingers = 12
+
+[startup.d2p]
+model = "pfet_01v8_lvt"
+w = 30.0
+l = 4.0
+fingers = 10
+
+[startup.d4p]
+model = "pfet_01v8_lvt"
+w = 30.0
+l = 4.0
+fingers = 10
