@@ -4,7 +4,7 @@ export PATH := $(CURDIR)/.venv/bin:$(PATH)
 BLOCKS := active_diode pump
 SLAVES := build/gds/slave_d2n.gds build/gds/slave_d2p.gds build/gds/slave_d4p.gds
 
-.PHONY: all venv tables sizes design netlists layouts lef extract views margins check-prediction check-prediction-cell check-prediction-pump check-layout-rules check-antennas signoff test unit clean
+.PHONY: all venv tables sizes design netlists layouts lef extract views xschem margins check-prediction check-prediction-cell check-prediction-pump check-layout-rules check-antennas signoff test unit clean
 
 all: signoff
 
@@ -33,6 +33,7 @@ netlists: sizes
 design: tables
 	$(PYTHON) -m rumpa.sizing --out design/sizes.toml
 	$(PYTHON) -m rumpa.cli netlist --sizes design/sizes.toml --out cells
+	$(PYTHON) -m rumpa.views.xschem --sizes design/sizes.toml --out views/xschem
 
 check-prediction: check-prediction-cell check-prediction-pump
 
@@ -68,6 +69,10 @@ extract: layouts
 # refresh the committed views after a change of the layout
 views: lef
 	cp build/lef/active_diode.lef views/active_diode.lef
+
+# the xschem symbols and schematics, from the committed sizes and the manuals' port tables
+xschem: venv
+	$(PYTHON) -m rumpa.views.xschem --sizes design/sizes.toml --out views/xschem
 
 # the sign-off goals that hold each short form's measured difference from its long form as margin
 margins: venv

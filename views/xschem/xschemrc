@@ -1,0 +1,3 @@
+# the kit's device symbols, then the project's own from this folder
+source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]

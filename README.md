@@ -34,6 +34,7 @@ matplotlib as well (`.venv/bin/pip install matplotlib`, then `python -m rumpa.gm
 | `make extract` | has Magic extract the active diode's RC netlist, with the wiring resistance of the nets in series with its pass device, into `build/extracted/`, which the sign-off simulates (`doc/active_diode.rst`, RC extraction) |
 | `make lef` | has Magic write the LEF abstract of the active diode into `build/lef/` |
 | `make views` | rewrites the committed `views/active_diode.lef` after a change of the layout |
+| `make xschem` | rewrites the committed xschem symbols and schematics in `views/xschem/` from `design/sizes.toml` and the port tables of the manuals; `make design` does so too |
 | `make margins` | writes the sign-off goals that hold each short bench's measured difference from its long form into `build/margins/` (`doc/benches.rst`); the `rebuilt` check holds `signoff/*.margins.toml` to them |
 | `make unit` | the unit tests alone |
 
