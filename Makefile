@@ -4,7 +4,7 @@ export PATH := $(CURDIR)/.venv/bin:$(PATH)
 BLOCKS := active_diode pump
 SLAVES := build/gds/slave_d2n.gds build/gds/slave_d2p.gds build/gds/slave_d4p.gds
 
-.PHONY: all venv tables sizes design netlists layouts lef extract views margins check-prediction check-prediction-cell check-prediction-pump check-layout-rules check-antennas signoff test unit clean
+.PHONY: all venv tables sizes design netlists layouts lef extract views margins datasheet check-prediction check-prediction-cell check-prediction-pump check-layout-rules check-antennas signoff test unit clean
 
 all: signoff
 
@@ -75,6 +75,12 @@ margins: venv
 	  --out build/margins/active_diode.margins.toml
 	$(PYTHON) -m rumpa.checks.short_forms goals signoff/pump.toml benches/short_forms/pump.csv --schematic \
 	  --out build/margins/pump.margins.toml
+
+# the datasheet from the last sign-off runs; COMMIT names the commit that they ran on
+COMMIT ?= $(shell git rev-parse --short HEAD)
+
+datasheet: venv
+	$(PYTHON) -m rumpa.views.datasheet --runs build/signoff --commit $(COMMIT)
 
 signoff: tables netlists layouts lef extract margins
 	for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done

@@ -18,8 +18,8 @@ On a fresh machine two commands do all set-up:
 
 Both create a Python virtual environment in `.venv` and install the packages that `rumpa` imports
 into it; `rumpa` itself runs from the clone. CI runs `.ci/run`, which installs the system packages
-that are missing, calls `make test` and prints the open items. The plots of the gm/ID tables need
-matplotlib as well (`.venv/bin/pip install matplotlib`, then `python -m rumpa.gmid.plot`).
+that are missing, calls `make test` and prints the open items. `python -m rumpa.gmid.plot` draws the
+plots of the gm/ID tables.
 
 | Target | What it does |
 |---|---|
@@ -35,6 +35,7 @@ matplotlib as well (`.venv/bin/pip install matplotlib`, then `python -m rumpa.gm
 | `make lef` | has Magic write the LEF abstract of the active diode into `build/lef/` |
 | `make views` | rewrites the committed `views/active_diode.lef` after a change of the layout |
 | `make margins` | writes the sign-off goals that hold each short bench's measured difference from its long form into `build/margins/` (`doc/benches.rst`); the `rebuilt` check holds `signoff/*.margins.toml` to them |
+| `make datasheet` | writes `doc/datasheet.rst` and its plots in `doc/datasheet/` from `build/signoff/*/spec/values.csv`, naming the sign-off runs by their folder and `COMMIT`, which defaults to the checked-out commit |
 | `make unit` | the unit tests alone |
 
 ## Tools
