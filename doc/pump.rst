@@ -14,7 +14,8 @@ NMOS slave's gate is driven from its phase's ``PH`` through two inverters and a 
 one. ``CLKB`` and ``CLKT`` are buffered copies of phases b and t. The schematic is
 ``cells/pump.spice``, written by ``rumpa.netlist`` from ``rumpa/netlist/templates/pump.spice.j2`` and
 the sizes. Each slave has a start-up device beside its pass device, which carries the ladder while
-the drivers have no supply (``doc/cold_start.rst``). The storage clamp is not built yet.
+the drivers have no supply (``doc/cold_start.rst``). A clamp on ``VDDC`` holds the storage under the
+device limit (Storage clamp).
 
 .. list-table:: Ports
    :header-rows: 1
@@ -175,10 +176,11 @@ ideal-switch levels of 1.5 V at 400 mV with ``VDDC`` on the storage. It fails un
 within 1 mV of its final level over both windows, and prints ``vstore_max_v``, ``vstore_final_v``,
 ``device_max_v`` and every position's reverse share over the windows. It is not in the sign-off yet.
 Released from those levels, the ladder is far from its 400 mV steady state, and D4N turns on and off
-tens of times at the end of each of its phases (Phase-end chatter), so a cycle took 49 s at tt at the
-default tolerance, and at the 1e-4 that device voltages need ngspice stopped with "timestep too small"
-3.4 ms into the run. The rows ``storage_clamp`` and ``device_voltage`` therefore stand on
-``signoff/pending``.
+tens of times at the end of each of its phases (Phase-end chatter). A copy of the deck at tt took
+142 s of analysis for its first two cycles at the default tolerance, and ``signoff sim
+signoff/pump.toml clamp --schematic --samples 0 --corner tt --at vpeak=0.4`` with the bench wired in
+stopped with "timestep too small" 3.5 ms into the run at the 1e-4 that device voltages need. The
+rows ``storage_clamp`` and ``device_voltage`` therefore stand on ``signoff/pending``.
 
 Slave layout
 ------------

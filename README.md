@@ -47,6 +47,7 @@ plots of the gm/ID tables.
 | ngspice | every simulation |
 | Magic and netgen | extraction and LVS, run by `signoff`; Magic also runs the antenna rules, which `signoff` does not, and the active diode's RC extraction |
 | KLayout | DRC with the kit's deck, run by `signoff` |
+| xschem | netlists the generated schematics for their comparison with the committed cells |
 
 `PDK_ROOT` must point at the folder that holds sky130A. The Python packages come from PyPI as
 `pyproject.toml` lists them, and every one of them was served there.
