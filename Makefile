@@ -4,7 +4,7 @@ export PATH := $(CURDIR)/.venv/bin:$(PATH)
 BLOCKS := active_diode pump
 SLAVES := build/gds/slave_d2n.gds build/gds/slave_d2p.gds build/gds/slave_d4p.gds
 
-.PHONY: all venv tables sizes design netlists layouts lef extract views xschem margins datasheet check-prediction check-prediction-cell check-prediction-pump check-layout-rules check-antennas signoff test unit clean
+.PHONY: all venv tables sizes design netlists layouts lef extract views veriloga xschem margins datasheet check-prediction check-prediction-cell check-prediction-pump check-layout-rules check-antennas signoff test unit clean
 
 all: signoff
 
@@ -69,6 +69,13 @@ extract: layouts
 # refresh the committed views after a change of the layout
 views: lef
 	cp build/lef/active_diode.lef views/active_diode.lef
+
+# the behavioural model of the active diode, loaded in ngspice through OSDI
+veriloga: build/veriloga/active_diode.osl
+
+build/veriloga/active_diode.osl: views/active_diode.va
+	mkdir -p build/veriloga
+	openvaf views/active_diode.va -o $@
 
 # the xschem symbols and schematics, from the committed sizes and the manuals' port tables
 xschem: venv
