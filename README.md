@@ -48,6 +48,7 @@ plots of the gm/ID tables.
 | Magic and netgen | extraction and LVS, run by `signoff`; Magic also runs the antenna rules, which `signoff` does not, and the active diode's RC extraction |
 | KLayout | DRC with the kit's deck, run by `signoff` |
 | xschem | netlists the generated schematics for their comparison with the committed cells |
+| OpenVAF | compiles the active diode's Verilog-A model, which ngspice loads through OSDI |
 
 `PDK_ROOT` must point at the folder that holds sky130A. The Python packages come from PyPI as
 `pyproject.toml` lists them, and every one of them was served there.
