@@ -162,7 +162,7 @@ whole window. The stopped run at tt and 350 mV reads 98.4 mV there.
 
 A run that stops at the level does not show the storage beyond it. Run to the end of the window at
 ff_hot and 350 mV, the pump woke and reached 2.63 V (Study, last row), above the 1.8 V device limit,
-in a run made before the clamp was built.
+since the pump holds no clamp (``doc/pump.rst``, Storage clamp).
 
 Well bias
 ~~~~~~~~~

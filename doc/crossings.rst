@@ -464,9 +464,11 @@ command of ``pump_sscold_1v65_400`` on ``signoff/pump.toml`` and its corner chan
      - 6.81 (D1P)
      - ``pump_ff_hot_1v65_400_locked``
 
-That point is the ss_cold point of the locked row ``reverse_charge_1v65``, so that row gives no value
-at ss_cold on the schematic as the project stands. ``doc/pump.rst`` gives 6.33% there from an earlier
-sign-off. At tt and ff_hot the row's known miss stands, 6.71% and 6.81% against 5%.
+That point is the ss_cold point of the locked row ``reverse_charge_1v65``. At 7d0305e the pump held the
+clamp on ``VDDC``, whose knee at ss_cold, 1.667 V, lies just above the 1.65 V that the bench holds,
+and before the clamp the same point gave 6.33% (``doc/pump.rst``). The clamp has since left the pump
+(``doc/pump.rst``, Storage clamp), and the point was not run again in this study. At tt and ff_hot
+the row's known miss stands, 6.71% and 6.81% against 5%.
 
 Fast and hot at the wake supplies
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

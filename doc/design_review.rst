@@ -83,8 +83,8 @@ Findings DR-1 to DR-11
        on VDDC.
      - ``pump:spec:active_power`` and ``pump:spec:quiescent_power`` on the schematic with every load
        but pump charge on VDDC and the storage source's power in the quiescent figure (0.59 and
-       0.56 uW at worst, ``doc/pump.rst``); the clamp is built on VDDC, but its bench is not in the
-       sign-off yet: ``pump:spec:storage_clamp``, ``pump:spec:device_voltage``.
+       0.56 uW at worst, ``doc/pump.rst``); the clamp is a sized cell on VDDC, not yet placed in the
+       pump: ``pump:spec:storage_clamp``, ``pump:spec:device_voltage``.
    * - DR-7
      - D4P sees the storage voltage plus a drop, which reaches the device limit at 1.8 V storage.
      - high
@@ -316,11 +316,10 @@ a review of the architecture's changes for the band and cold start.
      - high
      - The locked row at 1.65 V and 400 mV, and the clamp bench printing every position's reverse
        share at the knee.
-     - ``pump:spec:reverse_charge_1v65``. The clamp is built and its bench prints every position's
-       reverse share over its windows (``tests/test_clamp.py``), but the bench is not in the sign-off
-       while the phase-end chatter makes it too slow, so ``pump:spec:storage_clamp`` stands on
-       ``signoff/pending`` (``doc/pump.rst``, Storage clamp) and no project row holds the share at the
-       knee yet.
+     - ``pump:spec:reverse_charge_1v65``. The clamp bench prints every position's reverse share over
+       its windows (``tests/test_clamp.py``), but the clamp is not placed in the pump and its bench is
+       too slow for CI, so ``pump:spec:storage_clamp`` stands on ``signoff/pending``
+       (``doc/pump.rst``, Storage clamp) and no project row holds the share at the knee yet.
    * - DR-23
      - An out-of-reach record covers the whole cold-start row, and a run that stops at 0.5 V takes
        no CI run through the comparators' release to 1.2 V, where the reference design warns of a

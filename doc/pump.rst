@@ -14,8 +14,8 @@ NMOS slave's gate is driven from its phase's ``PH`` through two inverters and a 
 one. ``CLKB`` and ``CLKT`` are buffered copies of phases b and t. The schematic is
 ``cells/pump.spice``, written by ``rumpa.netlist`` from ``rumpa/netlist/templates/pump.spice.j2`` and
 the sizes. Each slave has a start-up device beside its pass device, which carries the ladder while
-the drivers have no supply (``doc/cold_start.rst``). A clamp on ``VDDC`` holds the storage under the
-device limit (Storage clamp).
+the drivers have no supply (``doc/cold_start.rst``). The storage clamp is a cell of its own and not
+yet placed in the pump (Storage clamp).
 
 .. list-table:: Ports
    :header-rows: 1
@@ -179,8 +179,16 @@ Released from those levels, the ladder is far from its 400 mV steady state, and 
 tens of times at the end of each of its phases (Phase-end chatter). A copy of the deck at tt took
 142 s of analysis for its first two cycles at the default tolerance, and ``signoff sim
 signoff/pump.toml clamp --schematic --samples 0 --corner tt --at vpeak=0.4`` with the bench wired in
-stopped with "timestep too small" 3.5 ms into the run at the 1e-4 that device voltages need. The
-rows ``storage_clamp`` and ``device_voltage`` therefore stand on ``signoff/pending``.
+stopped with "timestep too small" 3.5 ms into the run at the 1e-4 that device voltages need.
+
+The clamp is not placed in the pump. With it in, ``.ci/run`` at bda3e77 ended the cold start at tt
+at 0.4988 V, short of the 0.5 V that ``cold_start_met_corners`` holds, against 0.50001 V without it.
+Below its knee the clamp draws its divider's current, and where the pair is starved at 0.7 to 0.9 V
+of ``VDDC`` the inverter leaves the shunt partly on, 12.9 uA at 0.698 V at ff_hot by a DC sweep
+(``doc/crossings.rst``, Clamp at the crossings). The same sweeps put the knee at 1.090 V at ss_hot
+and 1.884 V at ff_cold. The clamp stays out of the pump until its shunt is held off at low supply and
+its knee holds at the crossings, and the rows ``storage_clamp`` and ``device_voltage`` stand on
+``signoff/pending``.
 
 Slave layout
 ------------
@@ -399,8 +407,7 @@ Prediction and planted faults
 ``make check-prediction-pump`` predicts the drop of every position at the drop row's point and tt,
 each position's on-resistance at its own gate drive from the tables times the ladder's current
 moment, with equation (1) fed the mean of the eight drops. It predicts the active power as the two
-comparators' bias power, the gate charge of all eight pass devices at 100 Hz and the clamp's divider
-current. It runs the steady
+comparators' bias power and the gate charge of all eight pass devices at 100 Hz. It runs the steady
 and power benches at the same point and holds the worst predicted drop and the power each within a
 factor of 1.4 of ngspice's.
 
@@ -416,9 +423,9 @@ factor of 1.4 of ngspice's.
      - 27.62 mV
      - 1.187
    * - active power
-     - 0.2021 uW
-     - 0.2105 uW
-     - 1.042
+     - 0.1661 uW
+     - 0.1732 uW
+     - 1.043
 
 Each fault is a patch under ``tests/faults/`` that the sign-off applies to a copy of the project,
 aimed at a one-point project row where it fails at every point, so that it runs one simulation

@@ -43,7 +43,7 @@ def test_every_cell_is_written_with_its_sizes(tmp_path):
     assert "xtop VDDC high VSS sky130_fd_pr__res_xhigh_po_0p35 l=3059.235" in clamp
     assert "xhigh out high common VSS sky130_fd_pr__nfet_01v8 w=10 l=4" in clamp
     assert "xlow mirror low common VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4" in clamp
-    assert "xclamp VDDC VSS clamp" in (tmp_path / "pump.spice").read_text()
+    assert "xclamp" not in (tmp_path / "pump.spice").read_text()
 
 
 def test_bias_branch_touches_neither_sensed_input(tmp_path):

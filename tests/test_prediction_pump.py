@@ -11,7 +11,6 @@ from rumpa.checks import prediction as check
 from rumpa.checks.prediction import main, operating_point
 from rumpa.sizing import predict as predict_module
 from rumpa.sizing.predict import PumpPrediction, predict, predict_pump, pump_resistances
-from rumpa.sizing.resistor import resistor_ohms
 
 POSITIONS = ("d4n", "d3n", "d2n", "d1n", "d1p", "d2p", "d3p", "d4p")
 
@@ -57,14 +56,11 @@ def test_power_by_hand(point, predicted):
     sizes = tomllib.loads(SIZES.read_text())
     cell = predict(sizes_module.load(SIZES), point)
 
-    # two comparators, all eight gates switched from 1.2 V at 100 Hz, and 1.2 V across the clamp's divider
+    # two comparators, and all eight gates switched from 1.2 V at 100 Hz
     capacitance = 0
     for device in [sizes["switch_n"]["pass"]] * 2 + list(sizes["pump"].values()):
         capacitance += load_table(TABLES, device["model"], "tt").at("cgg_w", device["l"], 1.2, 0.05) * device["w"]
-    divider = sum(resistor_ohms(sizes["clamp"][name]["l"], 0.35) for name in ("top", "middle", "bottom"))
-    assert divider == pytest.approx(40e6, rel=1e-3)
-    assert predicted.power == pytest.approx(2 * cell.bias_power + capacitance * 1.2**2 * 100 + 1.2**2 / divider,
-                                            rel=1e-9, abs=0)
+    assert predicted.power == pytest.approx(2 * cell.bias_power + capacitance * 1.2**2 * 100, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("steep", ["d3n", "d4p"])

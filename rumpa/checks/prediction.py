@@ -23,8 +23,8 @@ ROOT = Path(__file__).resolve().parents[2]
 BENCHES = {
     "conduction": (("switch_n", "active_diode"), conduction),
     "power": (("switch_n", "active_diode"), power),
-    "steady": (("switch_n", "switch_p", "active_diode", "clamp", "pump"), steady),
-    "pump_power": (("switch_n", "switch_p", "active_diode", "clamp", "pump"), power),
+    "steady": (("switch_n", "switch_p", "active_diode", "pump"), steady),
+    "pump_power": (("switch_n", "switch_p", "active_diode", "pump"), power),
 }
 
 

@@ -4,11 +4,6 @@ from rumpa.equations import stages
 from rumpa.errors import RumpaError
 from rumpa.sizing import ON_VOLTAGE
 from rumpa.sizing.inputs import SENSED
-from rumpa.sizing.resistor import resistor_ohms
-
-
-# the clamp's divider, which draws its current whenever VDDC is up
-DIVIDER = ("top", "middle", "bottom")
 
 
 @dataclass(frozen=True)
@@ -131,11 +126,9 @@ def predict_pump(sizes, point):
     else:
         raise RumpaError("the pump's drops and current of equation (1) did not agree after 50 steps")
 
-    # two comparators with the cell's bias and duty, the gate charge of all eight pass devices, and the
-    # clamp's divider
+    # two comparators with the cell's bias and duty, and the gate charge of all eight pass devices
     cell = predict(sizes, point)
     gates = gate_capacitance(point, sizes["switch_n"]["pass"]) * len(SENSED)
     gates += sum(gate_capacitance(point, slave) for slave in sizes["pump"].values())
-    divider = sum(resistor_ohms(sizes["clamp"][name]["l"], sizes["clamp"][name]["w"]) for name in DIVIDER)
-    power = 2 * cell.bias_power + gates * point.storage ** 2 * point.frequency + point.storage ** 2 / divider
+    power = 2 * cell.bias_power + gates * point.storage ** 2 * point.frequency
     return PumpPrediction(current, drops, max(drops, key=drops.get), power)

@@ -38,7 +38,4 @@ x{{ name }} {{ anode }} {{ cathode }} gate_{{ name }} VSS slave_{{ name }}
 * phases for observation
 xclockb phase_b CLKB VDDC VSS gate_follower
 xclockt phase_t CLKT VDDC VSS gate_follower
-
-* storage clamp, on VDDC, which the application joins to VSTORE
-xclamp VDDC VSS clamp
 .ends pump

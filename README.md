@@ -6,8 +6,10 @@ and 400 mV at most from a 250 ohm source, and charges an external storage capaci
 four stages, two on each side of the AC reference. Its switches are active diodes. Two comparators on
 the lowest stage decide when every switch conducts, and drivers carry the decision to the other
 stages. The repository holds the Python sizing engine `rumpa`, the cells that it netlists and draws,
-their testbenches and the sign-off configurations. doc/ holds the design manual of each cell, and
-doc/benches.rst the benches, their run lengths and the time that CI spends on each.
+their testbenches and the sign-off configurations. doc/ holds the design manual of each cell,
+doc/benches.rst the benches, their run lengths and the time that CI spends on each,
+doc/crossings.rst the study of the corners and points that the sign-off leaves out, and
+doc/datasheet.rst the datasheet generated from the sign-off's figures.
 
 ## Set-up and use
 
