@@ -16,11 +16,13 @@ doc/datasheet.rst the datasheet generated from the sign-off's figures.
 On a fresh machine two commands do all set-up:
 
     make          # netlists, layouts and sign-off of every block
-    make test     # unit tests, then the same sign-off runs
+    make -j2 test # unit tests and checks beside the same sign-off runs
 
 Both create a Python virtual environment in `.venv` and install the packages that `rumpa` imports
 into it; `rumpa` itself runs from the clone. CI runs `.ci/run`, which installs the system packages
-that are missing, calls `make test` and prints the open items. `python -m rumpa.gmid.plot` draws the
+that are missing, calls `make -j2 test` and prints the open items. Two jobs let the unit tests and
+the prediction, layout and antenna checks run beside the sign-off, which spreads its own runs over
+the cores it is given. `python -m rumpa.gmid.plot` draws the
 plots of the gm/ID tables.
 
 | Target | What it does |
