@@ -94,8 +94,10 @@ COMMIT ?= $(shell git rev-parse --short HEAD)
 datasheet: venv
 	$(PYTHON) -m rumpa.views.datasheet --runs build/signoff --commit $(COMMIT)
 
+# A fault's build runs make in a copy of the project, and under this make's jobs it would draw the
+# layouts before the sizes that its patch changes, so the sign-off runs without them.
 signoff: tables netlists layouts lef extract margins
-	for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
+	for block in $(BLOCKS); do MAKEFLAGS= MFLAGS= signoff run signoff/$$block.toml || exit 1; done
 
 unit: tables
 	$(PYTHON) -m pytest -q
