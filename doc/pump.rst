@@ -15,7 +15,9 @@ one. ``CLKB`` and ``CLKT`` are buffered copies of phases b and t. The schematic 
 ``cells/pump.spice``, written by ``rumpa.netlist`` from ``rumpa/netlist/templates/pump.spice.j2`` and
 the sizes. Each slave has a start-up device beside its pass device, which carries the ladder while
 the drivers have no supply (``doc/cold_start.rst``). The storage clamp is a cell of its own and not
-yet placed in the pump (Storage clamp).
+yet placed in the pump (``doc/pump.rst``, Storage clamp), so the pump misses the
+``storage_clamp`` and ``device_voltage`` rows. In the cold-start run at ff_hot and 350 mV the
+storage, and with it ``VDDC``, reached 2.63 V (``doc/cold_start.rst``, Study).
 
 .. list-table:: Ports
    :header-rows: 1
@@ -253,8 +255,11 @@ law, down the positive column from the storage source and down the negative colu
 reference. The currents of D3N and D4N therefore include their comparators' input branches, as the
 cell's own bench does at its anode. ``rumpa.measure steady`` reports the drop and reverse share of
 every position by name and the worst of each, and fails unless the storage charge per cycle and the
-efficiency of the two windows agree. ``doc/benches.rst`` gives the pre-charge, the cycle counts and
-the window agreement, and Run time gives the print step.
+efficiency of the two windows agree. The drop is the forward voltage weighted by the forward current,
+that is the forward energy over the forward charge, as the datasheet defines it. It is lower than the
+peak forward voltage, and the sizer's 25 mV target is a peak drop (``doc/sizing.rst``, Comparator).
+``doc/benches.rst`` gives the pre-charge, the cycle counts and the window agreement, and Run time
+gives the print step.
 
 Results
 -------
@@ -348,7 +353,8 @@ bench's circuit and counts, and runs the ladder twice, with the input running an
 run is the steady bench's run at the same point. ``active_uw`` is the mean power into ``VDDC`` over
 its two windows. ``quiescent_uw`` adds the mean power that the storage source delivers into
 ``VSTORE`` at zero input, since the idle ladder leaks the held storage back (SR-3). ``rumpa.measure
-power`` reports both, as for the cell.
+power`` reports both, as for the cell. The active power figures are for a settled ladder on a held
+storage, and the phase-end chatter while the storage charges adds to them (Phase-end chatter).
 
 The steady bench also drives a copy of the source into a 250 ohm load. ``efficiency_pct`` is the mean
 power into the held storage with ``VDDC`` tied to it, that is the storage source's power less the
@@ -464,12 +470,19 @@ Phase-end chatter
 When a phase turns off, its slaves stop the current of their loops through the 250 ohm source along
 with the sensed switch. The sensed switch's forward voltage then jumps by that current times the
 source resistance. Where a slave still carries current when the sensed switch turns off, the jump
-can pass the sensed switch's turn-on threshold, and it turns on again. The slaves of phase b lag D4N
-at ss_cold because their resistance there sits near the top of their band (``doc/sizing.rst``, Pump
-switches). Each extra turn-on conducts forward and recharges the slave gates of its phase, so it
-costs nothing that a row measures. In ``signoff run signoff/pump.toml`` phase b did not turn on
-exactly once in 5 of the 40 cycles at ss_cold, 220 mV and 1.2 V, in all 40 at ss_cold, 400 mV and
-1.2 V, and in none at any other point.
+can pass the sensed switch's turn-on threshold, and it turns on again. On a held storage the slaves
+of phase b lag D4N at ss_cold because their resistance there sits near the top of their band
+(``doc/sizing.rst``, Pump switches). Each extra turn-on conducts forward and recharges the slave
+gates of its phase, which adds to the control power. In ``signoff run signoff/pump.toml`` phase b
+did not turn on exactly once in 5 of the 40 cycles at ss_cold, 220 mV and 1.2 V and in all 40 at
+ss_cold, 400 mV and 1.2 V. That count reads phase b only.
+
+While the storage charges with ``VDDC`` on ``VSTORE``, phase b chatters at every corner. In runs of
+the schematic from the ladder's ideal levels at 1.4 V, with 100 uF capacitors, no load and peaks of
+350 and 400 mV, phase b turned on tens of times a cycle as the storage rose, and at tt and ss_cold
+ngspice stopped inside the chatter on "timestep too small" with trapezoidal and Gear integration
+alike. The pump's benches start from settled levels with the storage held by a source, so they do
+not show this case.
 
 The chatter's cost is run time. In the full ladder at ss_cold, 220 mV and 1.2 V a cycle took 608 time
 points on average, 537 to 713, against the 500 that the 20 us print step sets (``python -m
@@ -486,7 +499,8 @@ with the phase off and held or on and not held, and at a 20 us print step ngspic
 two. A delay on the rising edge of the slaves' drive must outlast the sensed switch's own second
 pulse, which takes tens of megohms of high-sheet poly or tens of picofarads, each some thousands of
 square micrometres, and delays every turn-on of the slaves as well. The cause, the slaves' lag at
-ss_cold, is left to the slaves' band over the supply and storage range.
+ss_cold on a held storage and at every corner while the storage charges, is left to the slaves'
+band over the supply and storage range.
 
 Run time
 --------

@@ -212,8 +212,10 @@ def datasheet(runs, commit, out, pyplot):
              "Datasheet", "=========", "",
              *textwrap.wrap("The datasheet gives the design, ports and sign-off rows of each block. Least and greatest span "
                            "all corners, points and mismatch samples of a row, and the typical value is the median of "
-                           "its values at tt. Limits come from ``signoff/*.toml`` and the files that they include. "
-                           "Values come from the sign-off run named in each row.", 100),
+                           "its values at tt. A drop is the forward voltage weighted by the forward current over the "
+                           "windows, that is the forward energy over the forward charge, and the peak forward voltage "
+                           "is higher. Limits come from ``signoff/*.toml`` and the files that they include. Values "
+                           "come from the sign-off run named in each row.", 100),
              ""]
     for block in BLOCKS:
         run = runs / block
